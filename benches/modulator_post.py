@@ -1,0 +1,39 @@
+"""Post script of the modulator bench: data-valid clock and DC density from the record.
+
+Reads modulator.dat (written by benches/modulator.sp's wrdata) in $SIGNOFF_DIR, samples bs
+and dv at each rising edge of clk after pd's fall (bomaz.record), and takes the
+specification's 128-tap sinc2 DC density of the bits that follow data-valid (bomaz.density).
+Prints `valid_clocks = N` and `density = X`. A record with fewer than 128 bits after
+data-valid, an empty one, or one where dv never rises, exits non-zero with the reason and
+prints no density.
+"""
+import os
+import sys
+
+# the project's root, where the product package bomaz lives
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bomaz.density import RecordError, sinc2_density  # noqa: E402
+from bomaz.record import read_wrdata, valid_clocks_and_bits  # noqa: E402
+
+NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
+    path = os.path.join(run_dir, "modulator.dat")
+    try:
+        rec = read_wrdata(path, NAMES)
+        valid, bits = valid_clocks_and_bits(rec, vddd)
+        print(f"valid_clocks = {valid}")
+        print(f"bits_after_dv = {bits.size}")
+        print(f"density = {sinc2_density(bits):.5f}")
+    except (OSError, RecordError) as err:
+        print(f"ERROR: modulator record {path}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+"""Clocked samples from a transient record of the macro's pins.
+
+The microcontroller samples bs and dv at each rising edge of clk. Here a pin is read
+SETUP_S before the instant at which clk crosses half its supply rising (its set-up
+time), so a flop's output that moves just after the edge is not read early.
+
+valid_clocks: the number of clk rising edges after pd's fall up to and including the
+first edge at which dv is read high. The bits that follow data-valid start with the
+bs read at that edge.
+"""
+import numpy as np
+
+from .density import RecordError
+
+SETUP_S = 1e-9
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file (time, value pairs per vector) by name.
+
+    ngspice writes each vector as a (time, value) pair of columns; names lists the
+    vectors in the order they were written.
+    """
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] == 0:
+        raise RecordError(f"{path}: no data")
+    if data.shape[1] != 2 * len(names):
+        raise RecordError(
+            f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {names}")
+    out = {"time": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, 2 * i + 1]
+    return out
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction (linear interpolation)."""
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clocked_bits(rec, vdd):
+    """Samples of bs and dv at each rising clk edge after pd's fall.
+
+    Returns (edges, dv_bits, bs_bits): edge times and the 0/1 values read there.
+    """
+    t = rec["time"]
+    half = vdd / 2
+    pd_fall = crossings(t, rec["pd"], half, rising=False)
+    if pd_fall.size == 0:
+        raise RecordError("pd never falls: the record holds no enable")
+    edges = crossings(t, rec["clk"], half, rising=True)
+    edges = edges[edges > pd_fall[0]]
+    when = edges - SETUP_S
+    dv = (np.interp(when, t, rec["dv"]) > half).astype(int)
+    bs = (np.interp(when, t, rec["bs"]) > half).astype(int)
+    return edges, dv, bs
+
+
+def valid_clocks_and_bits(rec, vdd):
+    """(valid_clocks, bits after data-valid as +-1), from a record."""
+    edges, dv, bs = clocked_bits(rec, vdd)
+    high = np.nonzero(dv)[0]
+    if high.size == 0:
+        raise RecordError(f"dv never rises in {edges.size} clocks after enable")
+    first = int(high[0])
+    if not dv[first:].all():
+        raise RecordError("dv falls again after it rose")
+    return first + 1, 2 * bs[first:] - 1

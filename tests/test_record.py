@@ -1,0 +1,116 @@
+"""Tests of reading the macro's pins into clocked bits (bomaz.record) and of the modulator
+bench's post script, on synthetic records written the way ngspice's wrdata writes them."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from bomaz.density import RecordError
+from bomaz.record import read_wrdata, valid_clocks_and_bits
+
+T = 195.3125e-9
+VDD = 1.2
+NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def first_order_bits(u, n):
+    state, out = 0.0, []
+    for _ in range(n):
+        y = 1 if state >= 0 else -1
+        out.append(y)
+        state += u - y
+    return out
+
+
+def synthetic_record(lead=4, dv_edge=27, bits=None, nclk=None, step=1e-9):
+    """clk from t = 0 (rising), pd falling a quarter period after edge `lead`; dv rising
+    3 ns after rising edge dv_edge - 1 after pd's fall (a flop's output), so that it is first
+    read high at edge dv_edge; bs changing 3 ns after each falling edge of clk with the next
+    bit (bit j is read at rising edge dv_edge + j)."""
+    bits = list(bits) if bits is not None else []
+    nclk = nclk if nclk is not None else lead + dv_edge + len(bits) + 2
+    t = np.arange(0.0, nclk * T, step)
+    phase = np.mod(t, T)
+    clk = np.where(phase < T / 2, VDD, 0.0)
+    tpd = lead * T + T / 4
+    pd = np.where(t < tpd, VDD, 0.0)
+    # rising edges after pd's fall: edge k (k = 1, 2, ...) at (lead + k) * T
+    dv = np.where(t > (lead + dv_edge - 1) * T + 3e-9, VDD, 0.0) if dv_edge else np.zeros_like(t)
+    bs = np.zeros_like(t)
+    for j, b in enumerate(bits):
+        # bit j is read at edge dv_edge + j, so it is set after the falling edge before it
+        t_set = (lead + dv_edge + j - 1) * T + T / 2 + 3e-9
+        bs[t >= t_set] = VDD if b > 0 else 0.0
+    return {"time": t, "clk": clk, "pd": pd, "dv": dv, "bs": bs,
+            "x1": np.zeros_like(t), "x2": np.zeros_like(t)}
+
+
+def write_wrdata(rec, path):
+    cols = []
+    for n in NAMES:
+        cols += [rec["time"], rec[n]]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def test_valid_clock_and_bits_are_read_at_rising_edges():
+    bits = first_order_bits(0.25, 130)
+    rec = synthetic_record(dv_edge=27, bits=bits)
+    valid, got = valid_clocks_and_bits(rec, VDD)
+    assert valid == 27
+    assert list(got[:130]) == bits
+
+
+def test_dv_that_never_rises_is_an_error():
+    rec = synthetic_record(dv_edge=0, bits=[1] * 10, nclk=60)
+    with pytest.raises(RecordError, match="dv never rises"):
+        valid_clocks_and_bits(rec, VDD)
+
+
+def test_record_without_enable_is_an_error():
+    rec = synthetic_record(bits=[1] * 10)
+    rec["pd"][:] = VDD
+    with pytest.raises(RecordError, match="pd never falls"):
+        valid_clocks_and_bits(rec, VDD)
+
+
+def test_wrdata_columns_are_checked(tmp_path):
+    p = tmp_path / "bad.dat"
+    np.savetxt(p, np.zeros((5, 3)))
+    with pytest.raises(RecordError, match="columns"):
+        read_wrdata(str(p), NAMES)
+
+
+def run_post(tmp_path, rec):
+    write_wrdata(rec, tmp_path / "modulator.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
+                          env=env, capture_output=True, text=True, cwd=ROOT)
+
+
+def test_post_script_prints_valid_clocks_and_density(tmp_path):
+    rec = synthetic_record(dv_edge=27, bits=first_order_bits(0.25, 136))
+    res = run_post(tmp_path, rec)
+    assert res.returncode == 0, res.stderr
+    figs = dict(line.split(" = ") for line in res.stdout.splitlines() if " = " in line)
+    assert int(figs["valid_clocks"]) == 27
+    assert float(figs["density"]) == pytest.approx(0.25, abs=0.02)
+
+
+def test_post_script_fails_on_a_truncated_record(tmp_path):
+    rec = synthetic_record(dv_edge=27, bits=first_order_bits(0.25, 100))
+    res = run_post(tmp_path, rec)
+    assert res.returncode != 0
+    assert "density =" not in res.stdout
+    assert "truncated record" in res.stderr
+
+
+def test_post_script_fails_on_an_empty_record(tmp_path):
+    (tmp_path / "modulator.dat").write_text("")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
+    res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
+                         env=env, capture_output=True, text=True, cwd=ROOT)
+    assert res.returncode != 0
+    assert "density =" not in res.stdout
