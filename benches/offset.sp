@@ -40,7 +40,6 @@ Xdac vddd 0 vrefp vrefn vcm q qb p1 p1b p2 p2b d1 d2 bomaz_dac
 Cl2a x1 0 0.2p
 Cl2b d2 0 50f
 
-.option method=gear reltol=1e-4
 .tran 2n {nclk*tclk} 0 2n
 .control
 set num_threads=1

@@ -6,8 +6,10 @@ Bomaz pm: first inverter's phase margin, integrating phase (p2) and auto-zero ph
 * interest. The deck prints x1's operating point and its target at each Vx, and fails when x1
 * misses the target by more than 10 mV.
 * Loop gain: Middlebrook's double injection (a series voltage source and a shunt current source)
-* at the break between vg (capacitors and switches) and vgi (the inverter's gate), two .ac runs
-* per point. pm_deg is printed once per Vx point (0 and the swing ends +-0.19 V, X1's range);
+* at the break between vg (capacitors and switches) and vgi (the inverter's gate). The circuit
+* is built twice, copy A with the voltage injection and copy B with the current injection, so
+* one .ac run gives both (no mismatch here: the copies are identical, bias blocks and 1 kOhm
+* source legs included, and share only ideal sources). pm_deg is printed once per Vx point (0 and the swing ends +-0.19 V, X1's range);
 * every value is judged. pm_az_deg (review finding R3) is the p1 loop's margin: int1 in
 * auto-zero (beta = 1 through the auto-zero switch), int2 integrating.
 .include ../cells/bomaz_int1.spice
@@ -18,7 +20,7 @@ Bomaz pm: first inverter's phase margin, integrating phase (p2) and auto-zero ph
 .param vcmv = {vdd/2}
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Iib vdda ibias 1u
+Iref vdda ibias 1u
 Vpd pd 0 0
 Vcm  vcm_s   0 {vcmv}
 Rcm  vcm_s   vcm   1k
@@ -28,6 +30,11 @@ Vrn  vrefn_s 0 {vcmv - 0.35}
 Rrn  vrefn_s vrefn 1k
 Vin  vin_s   0 {vcmv}
 Rin  vin_s   vin   1k
+* copy B's own 1 kOhm legs (a shared leg would couple the two copies)
+RcmB vcm_s   vcmB   1k
+RrpB vrefp_s vrefpB 1k
+RrnB vrefn_s vrefnB 1k
+RinB vin_s   vinB   1k
 * the phases held (state p2 here; the control block alters them for p1)
 Vp1   p1   0 0
 Vp1b  p1b  0 {vddd}
@@ -43,84 +50,89 @@ Vrstb rstb 0 {vddd}
 Vq  q  0 {vddd}
 Vqb qb 0 0
 
-Xb vdda 0 ibias pd vbn vbp vtrip bomaz_bias
-Xi1 vdda 0 vin d1 x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int1
-Xi2 vdda 0 x1 d2 x2 vg2 vg2 vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int2
-Xdac vddd 0 vrefp vrefn vcm q qb p1 p1b p2 p2b d1 d2 bomaz_dac
+* ---- two identical copies: A (voltage injection), B (current injection)
+XbA vdda 0 ibias pd vbnA vbpA vtripA bomaz_bias
+Xi1A vdda 0 vin d1A x1A vgA vgiA vbnA vbpA p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int1
+Xi2A vdda 0 x1A d2A x2A vg2A vg2A vbnA vbpA p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int2
+XdacA vddd 0 vrefp vrefn vcm q qb p1 p1b p2 p2b d1A d2A bomaz_dac
+VxA x1A xlA DC 0
+LxA xlA vgA 1G
+Lx2A x2A vg2A 1G
+VinjA vgiA vgA DC 0 AC 1
+IinjA 0 vgA DC 0 AC 0
 
-* R4: DC operating point of int1's loop (1 GH, open at AC)
-Vx x1 xl DC 0
-Lx xl vg 1G
-* int2's own DC path for the p1 state, where its summing node has no DC path either
-Lx2 x2 vg2 1G
-* the loop probe at the inverter's gate
-Vi vgi vg DC 0 AC 0
-Ii 0 vg DC 0 AC 0
+XbB vdda 0 ibiasB pd vbnB vbpB vtripB bomaz_bias
+IrefB vdda ibiasB 1u
+Xi1B vdda 0 vinB d1B x1B vgB vgiB vbnB vbpB p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int1
+Xi2B vdda 0 x1B d2B x2B vg2B vg2B vbnB vbpB p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int2
+XdacB vddd 0 vrefpB vrefnB vcmB q qb p1 p1b p2 p2b d1B d2B bomaz_dac
+VxB x1B xlB DC 0
+LxB xlB vgB 1G
+Lx2B x2B vg2B 1G
+VinjB vgiB vgB DC 0 AC 0
+IinjB 0 vgB DC 0 AC 1
 
 .control
 set num_threads=1
-* Each point: an operating point, then two .ac runs (voltage, then current injection).
-* Plots are numbered in order (op1, ac1, ac2, op2, ac3, ac4, ...); na/nb name the two .ac runs.
-set k = 0
-* ---- p2 (integrating) at Vx = 0, +0.19, -0.19; then p1 (auto-zero) at Vx = 0
-foreach pt p2_0 p2_hi p2_lo p1_0
-  if $pt eq 'p2_hi'
-    alter Vx dc = 0.19
-  end
-  if $pt eq 'p2_lo'
-    alter Vx dc = -0.19
-  end
-  if $pt eq 'p1_0'
-    alter Vx dc = 0
-    alter Vp1 dc = $vdd_d
-    alter Vp1b dc = 0
-    alter Vp1e dc = $vdd_d
-    alter Vp1eb dc = 0
-    alter Vp2 dc = 0
-    alter Vp2b dc = $vdd_d
-    alter Vp2e dc = 0
-    alter Vp2eb dc = $vdd_d
-  end
+* the trip point: p2, Vx = 0
+op
+let vm_now = v(x1A)
+set vm = "$&vm_now"
+let vdd_now = v(vddd)
+set vdd_d = "$&vdd_now"
+* ---- p2 (integrating) at Vx = 0 and at the swing ends of X1 (+-0.19 V)
+foreach vxv 0 0.19 -0.19
+  alter VxA dc = $vxv
+  alter VxB dc = $vxv
   op
-  let vdd_now = v(vddd)
-  set vdd_d = "$&vdd_now"
-  let x1_v = v(x1)
-  let vx_now = v(x1) - v(xl)
-  if $pt eq 'p2_0'
-    let vm_keep = v(x1)
-  end
-  let x1_target_v = op1.vm_keep + vx_now
+  let x1_v = v(x1A)
+  let x1_target_v = $vm + $vxv
   print x1_v x1_target_v
   if abs(x1_v - x1_target_v) > 0.01
-    echo "ERROR: at $pt x1 = $&x1_v V misses its target $&x1_target_v V by more than 10 mV (R4)"
+    echo "ERROR: x1 = $&x1_v V misses its target $&x1_target_v V by more than 10 mV (R4)"
     quit 1
   end
-  let kb = $k + 2
-  let ka = $k + 1
-  set na = "$&ka"
-  set nb = "$&kb"
-  set k = "$&kb"
-  alter @Vi[acmag] = 1
-  alter @Ii[acmag] = 0
   ac dec 40 10k 10g
-  alter @Vi[acmag] = 0
-  alter @Ii[acmag] = 1
-  ac dec 40 10k 10g
-  let tv = -ac$na.v(vg)/ac$na.v(vgi)
-  let ti = -(1 + ac$nb.i(Vi))/(-ac$nb.i(Vi))
+  let tv = -v(vgA)/v(vgiA)
+  let ti = -(1 + i(VinjB))/(-i(VinjB))
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   let t0_db = tdb[0]
   meas ac fu_hz when tdb=0
   meas ac phu find tph at=$&fu_hz
-  if $pt eq 'p1_0'
-    let pm_az_deg = 180 + phu
-    print pm_az_deg fu_hz
-  else
-    let pm_deg = 180 + phu
-    print pm_deg fu_hz t0_db
-  end
+  let pm_deg = 180 + phu
+  print pm_deg fu_hz t0_db
 end
+* ---- p1 (auto-zero, beta = 1), int2 integrating; Vx = 0 (the auto-zero switch sets x1 = vg)
+alter VxA dc = 0
+alter VxB dc = 0
+alter Vp1 dc = $vdd_d
+alter Vp1b dc = 0
+alter Vp1e dc = $vdd_d
+alter Vp1eb dc = 0
+alter Vp2 dc = 0
+alter Vp2b dc = $vdd_d
+alter Vp2e dc = 0
+alter Vp2eb dc = $vdd_d
+op
+let x1_v = v(x1A)
+let x1_target_v = $vm
+print x1_v x1_target_v
+if abs(x1_v - x1_target_v) > 0.01
+  echo "ERROR: in p1 x1 = $&x1_v V misses the trip point $&x1_target_v V by more than 10 mV (R4)"
+  quit 1
+end
+ac dec 40 10k 10g
+let tv = -v(vgA)/v(vgiA)
+let ti = -(1 + i(VinjB))/(-i(VinjB))
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0_az_db = tdb[0]
+meas ac fu_az_hz when tdb=0
+meas ac phu_az find tph at=$&fu_az_hz
+let pm_az_deg = 180 + phu_az
+print pm_az_deg fu_az_hz t0_az_db
 .endc
 .end

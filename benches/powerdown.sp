@@ -26,7 +26,6 @@ Cdv dv 0 20f
 
 Xtop vdda vddd 0 vin vcm vrefp vrefn ibias clk pd bs dv bomaz_top
 
-.option method=gear reltol=1e-4
 .tran 2n 5u 0 2n
 .control
 set num_threads=1

@@ -57,6 +57,13 @@ XMNr4 q4 vtrip q3 vss sg13_lv_nmos w=0.5u l=2u
 XMNr3 q3 vtrip q2 vss sg13_lv_nmos w=0.5u l=2u
 XMNr2 q2 vtrip q1 vss sg13_lv_nmos w=0.5u l=2u
 XMNr1 q1 vtrip vss vss sg13_lv_nmos w=0.5u l=2u
+* decoupling of the cascode gates and the reference: the inverters' drains swing by hundreds of
+* mV each clock and couple into vbn/vbp through the cascodes' Cgd (~1 fF each); 0.5 pF holds
+* each within ~1 mV, and keeps the 1 uA reference node from being kicked (18.26 um squares,
+* 0.5 pF; 8.16 um, 0.1 pF)
+XCn vbn vss cap_cmim w=18.26u l=18.26u
+XCp vbp vdda cap_cmim w=18.26u l=18.26u
+XCr ibias vss cap_cmim w=8.16u l=8.16u
 * vtrip decoupling, 0.2 pF (11.55 um square): holds the threshold against the comparator's
 * kickback
 XCt vtrip vss cap_cmim w=11.55u l=11.55u

@@ -1,0 +1,73 @@
+# Design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Newest last within each
+block. Figures name the bench and corner that gave them (`signoff sim signoff/bomaz.toml BENCH
+--corner C`, or a development deck under benches/dev, which is not committed).
+
+## Deviations from the architecture (and why)
+
+- **int1's Ci1 switch closes on p2, not p2e.** So that int1's loop is still closed when p2e
+  opens int2's auto-zero switch and C2a takes x1's settled value. The switch is on the x1 side
+  of Ci1, never on vg, so its charge never reaches vg's node and the integrated charge is
+  untouched by its timing.
+- **int2's Ci2 switch closes on p1, not p1e.** The comparator decides at p1e's fall (clkc). With
+  Ci2's switch on p1e, int2's loop would open at the same edge as int1's auto-zero switch, whose
+  charge kicks x1 (the inverter runs open-loop at ~14 mV/ns); x1 reaches vg2 through C2a with no
+  switch, and int2's open-loop gain (~47 dB) would turn that into hundreds of mV at x2 while the
+  comparator reads it. With Ci2's switch on p1, int2 stays in its loop for the ~1 ns between p1e
+  and p1: x2 moves by only a2 times x1's kick and takes the comparator's kickback at a low
+  impedance. What int2 integrates in that nanosecond is a near-constant error at int2's input,
+  which the first integrator's gain divides at DC (no DC-density error).
+- **The comparator resets in p1, not p2.** clkc = NOR(p1e, pd): it rises at p1e's fall (review
+  finding R6) and stays high through p2, so a late decision has all of p2 to resolve, and the
+  reset's kickback lands while int2's loop is closed.
+- **Extra ports vgi on both integrators.** Each inverter's gate is its own port, tied to vg in
+  bomaz_top, so that the phase-margin bench can break the loop at the gate (a high impedance)
+  without a probe inside a cell.
+- **A 0.5 pF load on x1 (in int1).** The p1 (auto-zero) loop has beta = 1 through the auto-zero
+  switch; with only C2a on x1 its unity gain would sit above the switch's Ron*C pole at vg. The
+  capacitor slows that loop (architecture, section 5: slow the loops rather than widen the
+  summing-node switches).
+
+## Failures
+
+1. **A subcircuit parameter named `ln`.** ngspice stopped with "Expression err: ln" in the kit's
+   MOS subcircuit. Cause: `ln` is ngspice's natural logarithm, so `l={ln}` is not a parameter.
+   Fix: the cascode inverter's parameters are wni/lni, wpi/lpi, wnc/lnc, wpc/lpc.
+2. **Global `.param` names in a deck.** `.param wn=...` in a development deck broke the kit's
+   models ("Undefined parameter [l]"). Cause: a global parameter shadows names inside the kit's
+   subcircuits. Fix: decks use distinct names (tclk, vcmv, ...), never short device-like ones.
+3. **Brace expressions in `.control`.** `tran 2n {nclk*tclk}` inside `.control` gave "TSTOP is
+   invalid". Cause: parameters are substituted in the netlist, not in control commands. Fix: the
+   `.tran` line stands outside `.control` (run with `run`); figures that need a time compute it
+   with `let` and pass it as `$&name`.
+4. **Vectors lost across analyses.** In the gain and phase-margin decks a `let` vector (the
+   trip point) was gone after the next `dc`/`op`. Cause: each analysis makes a new current plot.
+   Fix: carry values across analyses in shell variables (`set v = "$&vec"`) or by plot name
+   (`op1.vm_keep`).
+5. **Bias: the PMOS diode at the wrong density.** vbp came out at 0.2 V (tt), 0.15 V below the
+   best-gain point. Cause: the diode was sized at 6 times the PMOS cascode's current density (a
+   W/L computed from the wrong side of the ratio). Fix: W/L = 0.5u/2u (1.8 uA per square, the
+   cascode's), and the triode device under it swept for ~0.25 V of room: L = 10 um (8 um gave
+   0.22 V, 12 um 0.29 V; bench benches/dev/bias3, tt).
+6. **vtrip replica 16 to 20 mV below int2's trip point.** A quarter-W/L replica made by
+   lengthening every device four times sat 16 mV (tt) to 20 mV (slow) low. Cause: the longer
+   devices' threshold differs from the 2 um ones (short-channel roll-off). Fix: the replica is
+   made of int2's own devices, four in series: 0.4 mV (tt), 1 mV (slow), 12 mV (fast) from
+   int2's trip point (benches/dev/bias2).
+
+### Sequencer (logic)
+
+7. **RTL test: flops never reset at time zero.** pd was high from its declaration, so there was
+   no rising edge for the asynchronous reset. Fix: pd starts unknown and rises at 1 ns.
+8. **Icarus and Verilator counted differently.** Verilator missed pd's edge at time 0 and the
+   glitch monitor fired a different number of times. Fix: pd rises at 1 ns; the monitor counts
+   failures only.
+9. **A 'pd pulse after dv' case landed before dv.** It waited 22 clocks, but dv is read high at
+   the 27th. Fix: it waits 30.
+10. **One reset inverter per flop.** dfflibmap put an inverter on each flop's reset pin, and abc
+    did not merge them (8 inverters). Fix: `opt -purge` before abc leaves one shared inverter.
+11. **A tie cell for en1's constant input.** `en1 <= 1'b1` needed a tie-high cell. Fix:
+    `en1 <= ~pd`, which equals 1 in that branch and is the flops' existing reset net.
+12. **Output buffers.** Yosys has no command that adds a cell on a port. Fix: rename the port's
+    net, make a new port, connect them and `insbuf -buf sg13g2_buf_1 A X`.
