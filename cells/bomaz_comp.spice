@@ -13,9 +13,10 @@
 * Input pair is PMOS: int2's trip point (the CM) sits below mid-rail, lowest at slow (~0.47 V),
 * where a PMOS pair keeps Vsg ~0.6 V and an NMOS pair would run at Vgs ~0.45 V, deep in
 * subthreshold at -40 C. Measured (20 kOhm/300 fF on inp, 1 MOhm/200 fF on inn): delay from clkc
-* to q for 1 mV, CM 0.5 V: 0.64-0.90 ns at tt, 3.3-3.7 ns at slow, 0.36-0.56 ns at fast; at slow
-* the delay grows steeply above CM 0.55 V (28 ns at CM 0.6 V; Vsg falls to 0.48 V). Systematic
-* offset <= 1.4 mV, kickback 2.6 mV common-mode on 300 fF at tt. Power 0.24 uW at tt.
+* to q for 1 mV at CM 0.5 V: 0.65-0.89 ns at tt, 3.2-3.8 ns at slow, 0.38-0.53 ns at fast; at slow
+* it grows steeply above CM 0.55 V (27-30 ns at CM 0.6 V, where Vsg is 0.48 V). Systematic offset
+* 0 (+-0.125 mV) from ideal sources, 0.4-1.1 mV with the impedances above (kickback residue).
+* Input kick at clkc's rise 0.3-1 mV with the cancellers, 2.6 mV without. Power 0.26 uW at tt.
 .include bomaz_gates.spice
 
 .subckt bomaz_comp vddd vss inp inn clkc pd q qb bs

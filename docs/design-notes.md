@@ -71,3 +71,33 @@ block. Figures name the bench and corner that gave them (`signoff sim signoff/bo
     `en1 <= ~pd`, which equals 1 in that branch and is the flops' existing reset net.
 12. **Output buffers.** Yosys has no command that adds a cell on a port. Fix: rename the port's
     net, make a new port, connect them and `insbuf -buf sg13g2_buf_1 A X`.
+
+### Clock generator, comparator and DAC
+
+13. **Comparator stuck on its old decision, even at 10 mV.** A NOR SR latch sat directly on the
+    StrongARM's outputs; its input capacitance depends on its state, so it loaded the ~2 fF
+    output nodes unevenly, and a strong 1 um tail decided within 0.25 ns, before the input
+    difference had built up. Fix: two equal inverters between the StrongARM and a NAND SR latch.
+14. **Comparator wrong at 1 mV** (tt with a 1 um pair; fast with 0.8 um, one sign). Kickback left
+    ~1 mV on the high-impedance vtrip node (1 MOhm / 200 fF in the bench) at the decision. Fix: a
+    0.8 um pair and 0.6 um PMOS cancelling capacitors driven by the inverted clock: the kick fell
+    from 2.6 mV to 0.3-1 mV, and every 1 mV case decides right (benches/dev/comp_kick, comp_dly).
+15. **Comparator slow at slow with its common mode at 0.6 V** (27-30 ns for 1 mV): the PMOS
+    pair's gate drive is 0.48 V there, below threshold at -40 C (an NMOS pair is worse at the
+    realistic slow common mode, ~0.47 V, where it decides 1 mV in 2.2 ns). Not fixed: it is a
+    corners item (pending), and a decision 30 ns late still leaves d1 time to settle.
+16. **Clock generator's first cut: t_no 2.05 ns and an early-phase lead of 0.34 ns at tt.** The
+    delay inverters were too short (L 1 um and 0.5 um). Fix: a 2.5 um / 1.5 um inverter pair for
+    the non-overlap and a 1.1 um pair for the early-to-late delay: t_no 5.15 ns, lead 0.99 ns
+    (tt; benches/dev/cdc_all).
+17. **Complements skewed by up to 0.24 ns at slow.** The output drivers' NMOS was weak against
+    their PMOS. Fix: driver NMOS 0.6 -> 0.8 um (0.4 um on the 50 fF drivers): 0.12 ns at slow.
+
+### Whole macro
+
+18. **The whole-macro transient stopped with 'timestep too small'** at a clock edge (node ibias
+    at 3.9 us, then vcm at 1.95 us after decoupling was added). Cause: nodes held only by
+    capacitors and open switches between phases. Fix: rshunt = 1 TOhm on every node (the
+    project's [spice] options; a 26-clock run passed with it and failed without it at the same
+    edge, benches/dev/mod_a and mod_b). The bias block also got 0.5 pF on vbn and vbp and 0.1 pF
+    on ibias, against the inverters' drains coupling into the cascode gates.
