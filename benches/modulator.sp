@@ -30,6 +30,8 @@ Rin  vin_s   vin   1k
 * clock with 1 ns edges through 1 kOhm, rising at t = 0; pd from the microcontroller
 Vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_s clk 1k
+* the clock pin's pad and route capacitance
+Cclk clk 0 50f
 Vpd  pd 0 PWL(0 {vddd} {tpd} {vddd} {tpd + 1n} 0)
 * the microcontroller's pins
 Cbs bs 0 20f

@@ -27,6 +27,8 @@ Rrn  vcm_s vrefn 1k
 Rin  vcm_s vin   1k
 Vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_s clk 1k
+* the clock pin's pad and route capacitance
+Cclk clk 0 50f
 Vrst rst 0 PWL(0 {vddd} {rstc*tclk + tclk/4} {vddd} {rstc*tclk + tclk/4 + 1n} 0)
 Vrstb rstb 0 PWL(0 0 {rstc*tclk + tclk/4} 0 {rstc*tclk + tclk/4 + 1n} {vddd})
 Vq  q  0 {vddd}

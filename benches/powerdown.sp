@@ -20,6 +20,8 @@ Vin  vin_s   0 {vcmv}
 Rin  vin_s   vin   1k
 Vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_s clk 1k
+* the clock pin's pad and route capacitance
+Cclk clk 0 50f
 Vpd pd 0 {vddd}
 Cbs bs 0 20f
 Cdv dv 0 20f
