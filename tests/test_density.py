@@ -3,16 +3,7 @@ import numpy as np
 import pytest
 
 from bomaz.density import RecordError, sinc2_density, sinc2_taps
-
-
-def first_order_bits(u, n, state=0.0):
-    """A first-order delta-sigma bitstream of a constant input u (|u| < 1)."""
-    bits = []
-    for _ in range(n):
-        y = 1.0 if state >= 0 else -1.0
-        bits.append(y)
-        state += u - y
-    return np.array(bits)
+from bitstreams import first_order_bits
 
 
 def test_taps_are_the_specifications():

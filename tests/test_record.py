@@ -9,20 +9,12 @@ import pytest
 
 from bomaz.density import RecordError
 from bomaz.record import read_wrdata, valid_clocks_and_bits
+from bitstreams import first_order_bits
 
 T = 195.3125e-9
 VDD = 1.2
 NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def first_order_bits(u, n):
-    state, out = 0.0, []
-    for _ in range(n):
-        y = 1 if state >= 0 else -1
-        out.append(y)
-        state += u - y
-    return out
 
 
 def synthetic_record(lead=4, dv_edge=27, bits=None, nclk=None, step=1e-9):
@@ -60,7 +52,7 @@ def test_valid_clock_and_bits_are_read_at_rising_edges():
     rec = synthetic_record(dv_edge=27, bits=bits)
     valid, got = valid_clocks_and_bits(rec, VDD)
     assert valid == 27
-    assert list(got[:130]) == bits
+    assert list(got[:130]) == list(bits)
 
 
 def test_dv_that_never_rises_is_an_error():

@@ -101,3 +101,15 @@ block. Figures name the bench and corner that gave them (`signoff sim signoff/bo
     project's [spice] options; a 26-clock run passed with it and failed without it at the same
     edge, benches/dev/mod_a and mod_b). The bias block also got 0.5 pF on vbn and vbp and 0.1 pF
     on ibias, against the inverters' drains coupling into the cascode gates.
+19. **The same stop on node clk** in a full-length run (172 clocks) after the vddd cells' last
+    changes, at the tenth clock edge, where a 26-clock run of the same deck passed. Cause: the
+    clock node had only the 1 kOhm source leg and ~20 fF of gates, a ~20 ps node under a 1 ns
+    edge. Fix: the benches give the clock pin its pad and route capacitance, 50 fF (the
+    microcontroller's source drives it, so it is not counted in the macro's power). Runs to the
+    failing edge passed with it, and also with abstol = 1e-10 or trtol = 1, which were not
+    taken (they loosen the solver for every node; benches/dev/mt_1 to mt_4, tt).
+20. **A whole-macro run takes 17 minutes at typical** (172 clocks, 71 235 time points, KLU;
+    `signoff sim ... modulator --corner tt`, 1025 s). Most time points come after enable, while
+    the loop converts (about 400 a clock, against about 120 a clock during reset). Not fixed:
+    reltol = 1e-3 ran a 26-clock deck 2.6 times faster but is not taken until its effect on the
+    density and the offset is measured.
