@@ -20,8 +20,13 @@ NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    vddd = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
+    if not run_dir or not vddd:
+        print("ERROR: SIGNOFF_DIR and SIGNOFF_VDDD (or SIGNOFF_VDD) must be set by the sign-off",
+              file=sys.stderr)
+        return 2
+    vddd = float(vddd)
     path = os.path.join(run_dir, "modulator.dat")
     try:
         rec = read_wrdata(path, NAMES)

@@ -106,3 +106,11 @@ def test_post_script_fails_on_an_empty_record(tmp_path):
                          env=env, capture_output=True, text=True, cwd=ROOT)
     assert res.returncode != 0
     assert "density =" not in res.stdout
+
+
+def test_post_script_fails_without_the_sign_off_environment(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
+                         env=env, capture_output=True, text=True, cwd=str(tmp_path))
+    assert res.returncode != 0
+    assert "density =" not in res.stdout
