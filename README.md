@@ -63,9 +63,11 @@ offset row's 30 samples. tt is 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is f
 | First inverter linear range below / above its trip point (project rows, at least 0.24 V) | 0.108 / 0.229 V | 0.211 / 0.314 V | 0.067 / 0.228 V | pending |
 | SNDR (model), model agreement | | | | not built (pending) |
 
-The run took 1424 s on this 2-core machine (the whole-macro transient is 17 minutes a corner;
-two corners run at once). Its verdict was SIGNOFF FAIL only because the pending list was not
-written yet; with `signoff/pending` as committed the failing items are those it lists.
+The run took 1424 s on this 2-core machine (the whole-macro transient is about 17 minutes a
+corner; two runs go at once). It ended SIGNOFF FAIL because `signoff/pending` did not exist yet.
+`.ci/run` on a clean clone at commit e0341a5, with the pending list, gave the same figures and
+ended SIGNOFF OPEN: the five failing items (sndr, model_agreement, phase_margin at fast,
+int1_swing_low, int1_swing_high) are the ones the pending list names.
 
 ![The modulator at +0.25 FS, typical corner](docs/modulator_tt.png)
 
@@ -95,7 +97,10 @@ is where this first cut stands.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
-`make test` with an empty HOME and prints `signoff/pending`. CI_TIME
+`make test` with an empty HOME and prints `signoff/pending`. On this machine (2 cores), from a
+clean clone at commit e0341a5, it ran in 1675 s (28 minutes), green, ending SIGNOFF OPEN. That is
+over the plan's 20-minute budget, which is set for 8 cores; the three whole-macro transients
+(about 17 minutes each, two at a time) are most of it. `make sim` alone takes about 17 minutes.
 
 ## Repository
 
