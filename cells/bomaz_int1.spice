@@ -54,7 +54,8 @@ Xsrst f1 vg rst rstb vdda vss bomaz_tg wn=1u wp=1u
 
 * x1 load: 0.5 pF slows the p1 (auto-zero, beta = 1) loop below the auto-zero switch's pole
 * (review finding R3: in-loop switch poles above the loop's unity gain); the p2 loop still
-* settles in 8 time constants at tt.
+* settles in about 9 time constants at tt (pm bench: unity gain 15.9 MHz, a 10 ns time constant,
+* against ~90 ns of p2).
 XCx x1 vss cap_cmim w=18.26u l=18.26u
 * wire loads (estimates until drawn; they go when the cell is drawn)
 Cwvg vg vss 10f

@@ -12,7 +12,7 @@ block. Figures name the bench and corner that gave them (`signoff sim signoff/bo
   untouched by its timing.
 - **int2's Ci2 switch closes on p1, not p1e.** The comparator decides at p1e's fall (clkc). With
   Ci2's switch on p1e, int2's loop would open at the same edge as int1's auto-zero switch, whose
-  charge kicks x1 (the inverter runs open-loop at ~14 mV/ns); x1 reaches vg2 through C2a with no
+  charge kicks x1 (open-loop, the inverter slews at an estimated ~14 mV/ns: ~10 uA into ~0.7 pF); x1 reaches vg2 through C2a with no
   switch, and int2's open-loop gain (~47 dB) would turn that into hundreds of mV at x2 while the
   comparator reads it. With Ci2's switch on p1, int2 stays in its loop for the ~1 ns between p1e
   and p1: x2 moves by only a2 times x1's kick and takes the comparator's kickback at a low
