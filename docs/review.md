@@ -14,5 +14,5 @@ row says otherwise.
 | R4 pm bench operating point | 1 GH inductor and source Vx from x1 to vg; the deck prints x1 and its target at Vx = 0, +-0.19 V and in p1, and quits with an error when x1 misses by more than 10 mV | pm | x1 within 2.5 mV (tt) and 0.4 mV (slow) of its target at every point. At fast it misses by 10.3 mV at Vx = -0.19 V and the deck stops, as designed: the row is pending there, with the low linear range (R2) as the cause |
 | R5 Charge injection at fast | Summing-node switches small (int1 auto-zero 4 um halves, int2 1 um); the offset bench (int1 with the real clock generator, DAC and bias, 14 clocks) prints the residual offset | offset, 30 samples at tt / slow / fast | abs(mean) + 3 sigma: 2.87 / 0.67 / 3.21 mV against 5 mV: met on the schematic at fast too. Pending: the systematic offset without mismatch is not printed on its own yet, the halves are not sized to cancel, there are no dummies, and the row is judged extracted (int1 is not drawn) |
 | R6 Comparator reads x2 after it goes open-loop | clkc = NOR(p1e, pd) rises at p1e's fall; int2's loop stays closed until p1 (its Ci2 switch is on p1), so x2 is read at a low impedance; the DAC's d2 bit is latched in p2 and held through p1; the comparator's inn is vtrip (a replica of int2's inverter, 0.1 mV from int2's trip point at tt) | modulator; benches/dev cdc_all and dac_lvl (clkgen, comparator, DAC at three corners; not committed) | clkc rises 0.26 / 0.48 / 0.18 ns after p1e falls (tt / slow / fast) and 0.73 / 0.63 / 0.73 ns before p1 falls; a flip of q at the end of p1 moves d2 by at most 0.013 mV. x2 and the bit at one decision per corner are plotted in the design notes (docs/decision_corners.png, clock 80 of the run's three modulator records): x2 holds still through the end of p1 and bs follows at clk's fall at every corner. vtrip is not in the record yet, so the plot shows the bit, not the threshold |
-| R7 SNDR budget | The model bench prints each noise term | model | pending: the model is not built yet (a later issue) |
+| R7 SNDR budget | The model bench prints each noise term | model | pending: the model is not built yet (specification, Order of work, step 3) |
 | R8 Bench windows and CI time | modulator: fixed lead-in of 4 clocks, pd falling a quarter period after a clk edge, 4 + 32 + 128 + 8 clocks, max step 2 ns, only the measured nodes saved; post script fails when fewer than 128 bits follow dv (tests/test_record.py) | modulator, pytest, .ci/run | 141 bits follow dv at clock 27 at every corner; the truncated and empty records fail in pytest; CI time is in the README |
