@@ -98,7 +98,8 @@ is where this first cut stands.
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (2 cores), from a
-clean clone at commit e0341a5, it ran in 1675 s (28 minutes), green, ending SIGNOFF OPEN. That is
+clean clone at commit 645de65, it ran in 1649 s (27 minutes), green, ending SIGNOFF OPEN (an
+earlier clean clone, at e0341a5, took 1675 s with the same figures). That is
 over the plan's 20-minute budget, which is set for 8 cores; the three whole-macro transients
 (about 17 minutes each, two at a time) are most of it. `make sim` alone takes about 17 minutes.
 
