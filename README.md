@@ -101,7 +101,9 @@ is where this first cut stands.
 clean clone at commit 645de65, it ran in 1649 s (27 minutes), green, ending SIGNOFF OPEN (an
 earlier clean clone, at e0341a5, took 1675 s with the same figures). That is
 over the plan's 20-minute budget, which is set for 8 cores; the three whole-macro transients
-(about 17 minutes each, two at a time) are most of it. `make sim` alone takes about 17 minutes.
+(about 17 minutes each, two at a time) are most of it. `make sim` from a clean clone at commit
+2fcfb51 took 1189 s (20 minutes, synthesis included) and printed density 0.24327, valid_clocks
+27 and p_active_uw 24.979.
 
 ## Repository
 
