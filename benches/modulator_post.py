@@ -14,9 +14,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bomaz.density import RecordError, sinc2_density  # noqa: E402
-from bomaz.record import read_wrdata, valid_clocks_and_bits  # noqa: E402
-
-NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
+from bomaz.record import read_modulator_record, valid_clocks_and_bits  # noqa: E402
 
 
 def main():
@@ -29,7 +27,7 @@ def main():
     vddd = float(vddd)
     path = os.path.join(run_dir, "modulator.dat")
     try:
-        rec = read_wrdata(path, NAMES)
+        rec = read_modulator_record(path)
         valid, bits = valid_clocks_and_bits(rec, vddd)
         print(f"valid_clocks = {valid}")
         print(f"bits_after_dv = {bits.size}")

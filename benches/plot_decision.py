@@ -2,7 +2,7 @@
 the end of clock N's high phase (p1), from the modulator bench's records.
 
 usage: python3 benches/plot_decision.py OUT.png tt:DIR/modulator.dat slow:DIR/... [--clock N]
-Each record's supply is taken from its corner name (tt 1.2 V, slow 1.08 V, fast 1.32 V).
+The logic levels are read from the record itself: the clock's high level is vddd.
 """
 import argparse
 import os
@@ -15,10 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from bomaz.record import crossings, read_wrdata  # noqa: E402
+from bomaz.record import crossings, read_modulator_record  # noqa: E402
 
-NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
-VDD = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
 
 
 def main():
@@ -30,8 +28,8 @@ def main():
     fig, axes = plt.subplots(len(a.records), 1, figsize=(7, 2.3 * len(a.records)))
     for ax, item in zip(np.atleast_1d(axes), a.records):
         corner, path = item.split(":", 1)
-        vdd = VDD[corner]
-        rec = read_wrdata(path, NAMES)
+        rec = read_modulator_record(path)
+        vdd = float(rec["clk"].max())
         t = rec["time"]
         pd_fall = crossings(t, rec["pd"], vdd / 2, rising=False)[0]
         edges = crossings(t, rec["clk"], vdd / 2, rising=True)

@@ -15,9 +15,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bomaz.density import sinc2_density  # noqa: E402
-from bomaz.record import clocked_bits, read_wrdata, valid_clocks_and_bits  # noqa: E402
-
-NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
+from bomaz.record import clocked_bits, read_modulator_record, valid_clocks_and_bits  # noqa: E402
 
 
 def main():
@@ -27,7 +25,7 @@ def main():
     ap.add_argument("--vdd", type=float, default=1.2)
     ap.add_argument("--title", default="Bomaz modulator, +0.25 FS, typical corner")
     a = ap.parse_args()
-    rec = read_wrdata(a.record, NAMES)
+    rec = read_modulator_record(a.record)
     edges, dv, bs = clocked_bits(rec, a.vdd)
     valid, bits = valid_clocks_and_bits(rec, a.vdd)
     density = sinc2_density(bits)

@@ -14,6 +14,9 @@ from .density import RecordError
 
 SETUP_S = 1e-9
 
+# The vectors that the modulator bench (benches/modulator.sp) writes with wrdata, in order.
+MODULATOR_COLUMNS = ["clk", "pd", "dv", "bs", "x1", "x2"]
+
 
 def read_wrdata(path, names):
     """Columns of an ngspice `wrdata` file (time, value pairs per vector) by name.
@@ -31,6 +34,11 @@ def read_wrdata(path, names):
     for i, n in enumerate(names):
         out[n] = data[:, 2 * i + 1]
     return out
+
+
+def read_modulator_record(path):
+    """The modulator bench's record: its wrdata columns by name, and time."""
+    return read_wrdata(path, MODULATOR_COLUMNS)
 
 
 def crossings(t, v, level, rising=True):

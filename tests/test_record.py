@@ -8,12 +8,11 @@ import numpy as np
 import pytest
 
 from bomaz.density import RecordError
-from bomaz.record import read_wrdata, valid_clocks_and_bits
+from bomaz.record import MODULATOR_COLUMNS, read_wrdata, valid_clocks_and_bits
 from bitstreams import first_order_bits
 
 T = 195.3125e-9
 VDD = 1.2
-NAMES = ["clk", "pd", "dv", "bs", "x1", "x2"]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -42,7 +41,7 @@ def synthetic_record(lead=4, dv_edge=27, bits=None, nclk=None, step=1e-9):
 
 def write_wrdata(rec, path):
     cols = []
-    for n in NAMES:
+    for n in MODULATOR_COLUMNS:
         cols += [rec["time"], rec[n]]
     np.savetxt(path, np.column_stack(cols))
 
@@ -72,14 +71,25 @@ def test_wrdata_columns_are_checked(tmp_path):
     p = tmp_path / "bad.dat"
     np.savetxt(p, np.zeros((5, 3)))
     with pytest.raises(RecordError, match="columns"):
-        read_wrdata(str(p), NAMES)
+        read_wrdata(str(p), MODULATOR_COLUMNS)
+
+
+POST = os.path.join(ROOT, "benches", "modulator_post.py")
+
+
+def post_script(env, cwd=ROOT):
+    """Run the modulator bench's post script as the sign-off does, with the given environment."""
+    return subprocess.run([sys.executable, POST], env=env, capture_output=True, text=True,
+                          cwd=cwd)
+
+
+def sign_off_env(run_dir):
+    return dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
 
 
 def run_post(tmp_path, rec):
     write_wrdata(rec, tmp_path / "modulator.dat")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
-                          env=env, capture_output=True, text=True, cwd=ROOT)
+    return post_script(sign_off_env(tmp_path))
 
 
 def test_post_script_prints_valid_clocks_and_density(tmp_path):
@@ -101,16 +111,13 @@ def test_post_script_fails_on_a_truncated_record(tmp_path):
 
 def test_post_script_fails_on_an_empty_record(tmp_path):
     (tmp_path / "modulator.dat").write_text("")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
-    res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
-                         env=env, capture_output=True, text=True, cwd=ROOT)
+    res = post_script(sign_off_env(tmp_path))
     assert res.returncode != 0
     assert "density =" not in res.stdout
 
 
 def test_post_script_fails_without_the_sign_off_environment(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "modulator_post.py")],
-                         env=env, capture_output=True, text=True, cwd=str(tmp_path))
+    res = post_script(env, cwd=str(tmp_path))
     assert res.returncode != 0
     assert "density =" not in res.stdout
