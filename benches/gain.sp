@@ -36,56 +36,55 @@ XB2 vb2 0 cm cm2b h2 g2 g2 vbn vbp lo hi lo hi lo hi lo hi lo hi bomaz_int2
 
 .control
 set num_threads=1
-* ---- int1: gain, trip point and linear range
-dc Vg1 0.1 1.1 0.5m
-let g = -deriv(v(xa1))
-meas dc vm1_v when v(xa1)=v(g1)
-meas dc a0 find g at=$&vm1_v
-let ah = a0/2
-meas dc vin_lo when g=ah cross=1
-meas dc vin_hi when g=ah cross=last
-meas dc out_at_lo find v(xa1) at=$&vin_lo
-meas dc out_at_hi find v(xa1) at=$&vin_hi
-let a0_db = 20*log10(a0)
-let swing_hi_v = out_at_lo - vm1_v
-let swing_lo_v = vm1_v - out_at_hi
-print a0_db vm1_v swing_lo_v swing_hi_v
-* ---- int1: current and gm at the trip point, output held there
-set vm1 = "$&vm1_v"
-alter Vh1 dc = $vm1
-dc Vg1 0.1 1.1 0.5m
-let iout = i(Vh1)
-let gmv = -deriv(iout)
-meas dc gm1 find gmv at=$vm1
-meas dc i1 find i(Vb1) at=$vm1
-let gm_int1_us = gm1*1e6
-let i_int1_ua = -i1*1e6
-let p_int1_uw = -i1*v(vb1)[0]*1e6
-print i_int1_ua gm_int1_us p_int1_uw
-* ---- int2 likewise
-dc Vg2 0.1 1.1 0.5m
-let g = -deriv(v(xa2))
-meas dc vm2_v when v(xa2)=v(g2)
-meas dc a02 find g at=$&vm2_v
-let ah = a02/2
-meas dc vin2_lo when g=ah cross=1
-meas dc vin2_hi when g=ah cross=last
-meas dc out2_at_lo find v(xa2) at=$&vin2_lo
-meas dc out2_at_hi find v(xa2) at=$&vin2_hi
-let a0_int2_db = 20*log10(a02)
-let swing2_hi_v = out2_at_lo - vm2_v
-let swing2_lo_v = vm2_v - out2_at_hi
-print a0_int2_db vm2_v swing2_lo_v swing2_hi_v
-set vm2 = "$&vm2_v"
-alter Vh2 dc = $vm2
-dc Vg2 0.1 1.1 0.5m
-let iout = i(Vh2)
-let gmv = -deriv(iout)
-meas dc gm2 find gmv at=$vm2
-meas dc i2 find i(Vb2) at=$vm2
-let gm_int2_us = gm2*1e6
-let i_int2_ua = -i2*1e6
-let p_int2_uw = -i2*v(vb2)[0]*1e6
-print i_int2_ua gm_int2_us p_int2_uw
+* k = 1: int1 (instances XA1, XB1, gate source Vg1, hold source Vh1); k = 2: int2
+foreach k 1 2
+  * gain, trip point and linear range, output open
+  dc Vg$k 0.1 1.1 0.5m
+  let g = -deriv(v(xa$k))
+  meas dc vm when v(xa$k)=v(g$k)
+  meas dc a0 find g at=$&vm
+  let ah = a0/2
+  meas dc vin_lo when g=ah cross=1
+  meas dc vin_hi when g=ah cross=last
+  meas dc out_at_lo find v(xa$k) at=$&vin_lo
+  meas dc out_at_hi find v(xa$k) at=$&vin_hi
+  set vmk = "$&vm"
+  set a0k = "$&a0"
+  set swlo = "$&out_at_hi"
+  set swhi = "$&out_at_lo"
+  * current and gm at the trip point, output held there
+  alter Vh$k dc = $vmk
+  dc Vg$k 0.1 1.1 0.5m
+  let gmv = -deriv(i(Vh$k))
+  meas dc gm find gmv at=$vmk
+  meas dc idd find i(Vb$k) at=$vmk
+  let a0x = $a0k
+  let a0x_db = 20*log10(a0x)
+  let lo_v = $vmk - $swlo
+  let hi_v = $swhi - $vmk
+  let vm_v = $vmk
+  let gm_us = gm*1e6
+  let i_ua = -idd*1e6
+  let p_uw = -idd*v(vb$k)[0]*1e6
+  if $k = 1
+    let a0_db = a0x_db
+    let vm1_v = vm_v
+    let swing_lo_v = lo_v
+    let swing_hi_v = hi_v
+    let i_int1_ua = i_ua
+    let gm_int1_us = gm_us
+    let p_int1_uw = p_uw
+    print a0_db vm1_v swing_lo_v swing_hi_v i_int1_ua gm_int1_us p_int1_uw
+  else
+    let a0_int2_db = a0x_db
+    let vm2_v = vm_v
+    let swing2_lo_v = lo_v
+    let swing2_hi_v = hi_v
+    let i_int2_ua = i_ua
+    let gm_int2_us = gm_us
+    let p_int2_uw = p_uw
+    print a0_int2_db vm2_v swing2_lo_v swing2_hi_v i_int2_ua gm_int2_us p_int2_uw
+  end
+end
 .endc
 .end

@@ -80,8 +80,26 @@ let vm_now = v(x1A)
 set vm = "$&vm_now"
 let vdd_now = v(vddd)
 set vdd_d = "$&vdd_now"
-* ---- p2 (integrating) at Vx = 0 and at the swing ends of X1 (+-0.19 V)
-foreach vxv 0 0.19 -0.19
+* Points 1 to 3: p2 (integrating) at Vx = 0 and at the swing ends of X1 (+0.19, -0.19 V).
+* Point 4: p1 (auto-zero, beta = 1), int2 integrating, Vx = 0 (the auto-zero switch sets x1 = vg).
+foreach pt 1 2 3 4
+  set vxv = 0
+  if $pt = 2
+    set vxv = 0.19
+  end
+  if $pt = 3
+    set vxv = -0.19
+  end
+  if $pt = 4
+    alter Vp1 dc = $vdd_d
+    alter Vp1b dc = 0
+    alter Vp1e dc = $vdd_d
+    alter Vp1eb dc = 0
+    alter Vp2 dc = 0
+    alter Vp2b dc = $vdd_d
+    alter Vp2e dc = 0
+    alter Vp2eb dc = $vdd_d
+  end
   alter VxA dc = $vxv
   alter VxB dc = $vxv
   op
@@ -89,7 +107,7 @@ foreach vxv 0 0.19 -0.19
   let x1_target_v = $vm + $vxv
   print x1_v x1_target_v
   if abs(x1_v - x1_target_v) > 0.01
-    echo "ERROR: x1 = $&x1_v V misses its target $&x1_target_v V by more than 10 mV (R4)"
+    echo "ERROR: at point $pt x1 = $&x1_v V misses its target $&x1_target_v V by more than 10 mV (R4)"
     quit 1
   end
   ac dec 40 10k 10g
@@ -101,38 +119,15 @@ foreach vxv 0 0.19 -0.19
   let t0_db = tdb[0]
   meas ac fu_hz when tdb=0
   meas ac phu find tph at=$&fu_hz
-  let pm_deg = 180 + phu
-  print pm_deg fu_hz t0_db
+  if $pt = 4
+    let pm_az_deg = 180 + phu
+    let fu_az_hz = fu_hz
+    let t0_az_db = t0_db
+    print pm_az_deg fu_az_hz t0_az_db
+  else
+    let pm_deg = 180 + phu
+    print pm_deg fu_hz t0_db
+  end
 end
-* ---- p1 (auto-zero, beta = 1), int2 integrating; Vx = 0 (the auto-zero switch sets x1 = vg)
-alter VxA dc = 0
-alter VxB dc = 0
-alter Vp1 dc = $vdd_d
-alter Vp1b dc = 0
-alter Vp1e dc = $vdd_d
-alter Vp1eb dc = 0
-alter Vp2 dc = 0
-alter Vp2b dc = $vdd_d
-alter Vp2e dc = 0
-alter Vp2eb dc = $vdd_d
-op
-let x1_v = v(x1A)
-let x1_target_v = $vm
-print x1_v x1_target_v
-if abs(x1_v - x1_target_v) > 0.01
-  echo "ERROR: in p1 x1 = $&x1_v V misses the trip point $&x1_target_v V by more than 10 mV (R4)"
-  quit 1
-end
-ac dec 40 10k 10g
-let tv = -v(vgA)/v(vgiA)
-let ti = -(1 + i(VinjB))/(-i(VinjB))
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0_az_db = tdb[0]
-meas ac fu_az_hz when tdb=0
-meas ac phu_az find tph at=$&fu_az_hz
-let pm_az_deg = 180 + phu_az
-print pm_az_deg fu_az_hz t0_az_db
 .endc
 .end
