@@ -124,3 +124,19 @@ from the bias bench) is not in the record, so the plot shows the bit, not the th
     the loop converts (about 400 a clock, against about 120 a clock during reset). Not fixed:
     reltol = 1e-3 ran a 26-clock deck 2.6 times faster but is not taken until its effect on the
     density and the offset is measured.
+
+### Benches
+
+21. **Phase margin of 0.8 deg in the pm bench's first version.** The loop gain lay at 0 dB and
+    -180 deg over a decade, with every node at 70-110 V for a 1 V injection. Cause: the two
+    copies of the circuit (voltage and current injection) shared the 1 kOhm legs of vin, vcm
+    and the references, so copy B's 1 A current injection reached copy A through vrefp and Cs1.
+    Fix: each copy has its own 1 kOhm legs; pm_deg became 119-121 deg at tt (`signoff sim
+    signoff/bomaz.toml pm --corner tt`). The double-injection formula itself was first checked
+    on a one-pole loop (gm 1 mS into 100 kOhm || 1 pF): 40 dB at DC and a crossing at 117 MHz,
+    as computed (benches/dev/tian, tt).
+22. **pm deck: names ngspice reads otherwise.** A current source `IiB` collided with the bias
+    source `Iib` (names are case-insensitive: "device already exists"), `ac$na.v(vg)` read a
+    variable called `na.v`, and `if $pt eq 'p2_0'` never held. Fix: distinct names (Iref,
+    VinjA, IinjB), both injections in one .ac run (no plot names to build), and numeric loop
+    indices (`if $pt = 4`).
