@@ -98,8 +98,8 @@ is where this first cut stands.
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (2 cores), from a
-clean clone at commit 645de65, it ran in 1649 s (27 minutes), green, ending SIGNOFF OPEN (an
-earlier clean clone, at e0341a5, took 1675 s with the same figures). That is
+clean clone at commit caf5d94, it ran in 1358 s (23 minutes), green, ending SIGNOFF OPEN with
+the same figures (earlier clean clones: 645de65 in 1649 s, e0341a5 in 1675 s). That is
 over the plan's 20-minute budget, which is set for 8 cores; the three whole-macro transients
 (about 17 minutes each, two at a time) are most of it. `make sim` from a clean clone at commit
 2fcfb51 took 1189 s (20 minutes, synthesis included) and printed density 0.24327, valid_clocks
