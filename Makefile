@@ -1,17 +1,23 @@
-# Bomaz: the two commands (README) and the sequencer's targets.
-#   make sim    the modulator at the typical corner: density, data-valid clock, power, and a PNG
-#   make test   pytest, the sequencer's RTL tests, and the whole sign-off run
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  ?= signoff/bomaz.toml
+# ----------------------------------------------------------------------------------------------
+# Makefile             Bomaz: simulation, tests, sign-off, layout
+# ----------------------------------------------------------------------------------------------
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIG    ?= signoff/bomaz.toml
+CONFIGS   := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+CROSSINGS ?= crossings/bomaz_crossings.toml
+XCORNERS  ?= ff_lowv_hot ss_bcs_cold ff_wcs_hot sf_lowv_hot fs_lowv_hot
+XBENCHES  ?= gain pm linearity offset powerdown
 
 include mk/seq.mk
+-include mk/layout.mk
 
 SIM_DIR := build/signoff/bomaz.sim.modulator/spec/modulator/tt
 
-.PHONY: sim test pytest signoff
+.PHONY: sim test pytest signoff crossings
 
-sim: seq-netlist
+# ---- the README's two commands ---------------------------------------------------------------
+sim: seq-netlist layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py $(SIM_DIR)/modulator.dat build/sim/modulator_tt.png
 
@@ -20,5 +26,15 @@ test: pytest seq-test signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: seq-netlist
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/, one after the other; any failure fails the target at the end.
+signoff: seq-netlist layout
+	@status=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; 	    $(SIGNOFF) run $$c || status=1; done; exit $$status
+
+# ---- crossings, outside CI -------------------------------------------------------------------
+# One bench and corner a run, two at a time; each run's figures land in build/crossings/.
+crossings: seq-netlist layout
+	@mkdir -p build/crossings
+	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$b $$c"; done; done | \
+	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CROSSINGS) $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	        echo "$$0 $$1 exit $$?"'

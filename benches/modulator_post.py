@@ -1,12 +1,6 @@
-"""Post script of the modulator bench: data-valid clock and DC density from the record.
-
-Reads modulator.dat (written by benches/modulator.sp's wrdata) in $SIGNOFF_DIR, samples bs
-and dv at each rising edge of clk after pd's fall (bomaz.record), and takes the
-specification's 128-tap sinc2 DC density of the bits that follow data-valid (bomaz.density).
-Prints `valid_clocks = N` and `density = X`. A record with fewer than 128 bits after
-data-valid, an empty one, or one where dv never rises, exits non-zero with the reason and
-prints no density.
-"""
+# ----------------------------------------------------------------------------------------------
+# modulator_post.py    Modulator bench: data-valid clock and density
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,9 +1,6 @@
-"""Plot of one decision per corner (review finding R6): x2, clk and bs around the decision at
-the end of clock N's high phase (p1), from the modulator bench's records.
-
-usage: python3 benches/plot_decision.py OUT.png tt:DIR/modulator.dat slow:DIR/... [--clock N]
-The logic levels are read from the record itself: the clock's high level is vddd.
-"""
+# ----------------------------------------------------------------------------------------------
+# plot_decision.py     One decision per corner, plotted
+# ----------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys

@@ -1,8 +1,6 @@
-"""Plot of one modulator run: the bitstream read at clk's rising edges and both integrator
-outputs, from the record (modulator.dat) that benches/modulator.sp writes.
-
-usage: python3 benches/plot_modulator.py RUN_DIR/modulator.dat OUT.png [--vdd 1.2]
-"""
+# ----------------------------------------------------------------------------------------------
+# plot_modulator.py    Bitstream and integrator outputs, plotted
+# ----------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys

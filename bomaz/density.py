@@ -1,14 +1,10 @@
-"""DC density: the specification's 128-tap sinc2 filter applied to the +-1 bitstream.
-
-Definitions (specification, "Definitions"):
-    w[k] = min(k + 1, 128 - k) / 4160,  k = 0 .. 127   (boxcars of 64 and 65 in cascade)
-    density = sum_k w[k] * b[k],  b[k] in {-1, +1},  b[0] the first bit after data-valid
-Full scale (FS) is 0.35 V, so a density of +0.25 is an input of vcm + 87.5 mV.
-"""
+# ----------------------------------------------------------------------------------------------
+# density.py           Sinc2 DC density of a bitstream
+# ----------------------------------------------------------------------------------------------
 import numpy as np
 
-TAPS = 128
-FS_V = 0.35
+TAPS = 128                               # w[k] = min(k + 1, 128 - k) / 4160
+FS_V = 0.35                              # +0.25 FS is vcm + 87.5 mV
 
 
 class RecordError(ValueError):

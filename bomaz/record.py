@@ -1,17 +1,12 @@
-"""Clocked samples from a transient record of the macro's pins.
-
-The microcontroller samples bs and dv at each rising edge of clk. Here a pin is read
-SETUP_S before the instant at which clk crosses half its supply rising (its set-up
-time), so a flop's output that moves just after the edge is not read early.
-
-valid_clocks: the number of clk rising edges after pd's fall up to and including the
-first edge at which dv is read high. The bits that follow data-valid start with the
-bs read at that edge.
-"""
+# ----------------------------------------------------------------------------------------------
+# record.py            Clocked samples from a pin record
+# ----------------------------------------------------------------------------------------------
 import numpy as np
 
 from .density import RecordError
 
+# A pin is read this long before clk's rising crossing, so an output that moves just after the
+# edge is not read early.
 SETUP_S = 1e-9
 
 # The vectors that the modulator bench (benches/modulator.sp) writes with wrdata, in order.

@@ -1,9 +1,6 @@
-* bomaz_gates: hand-written static CMOS gates for the vddd cells (clock generator, comparator,
-* DAC). A helper file that those cells .include; not a listed cell. sg13_lv devices, L = 0.13 um
-* unless an instance sets l. Every gate carries its size as parameters; the reason for each size
-* stands at the instance in the cell that uses it.
-* Ports: inputs first, then the output, then vdd vss.
-
+* ------------------------------------------------------------------------------------------
+* bomaz_gates.spice   Static CMOS gates for the vddd cells
+* ------------------------------------------------------------------------------------------
 * inverter
 .subckt bomaz_inv a y vdd vss wn=0.15u wp=0.3u l=0.13u
 XMP y a vdd vdd sg13_lv_pmos w={wp} l={l}

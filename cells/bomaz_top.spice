@@ -1,19 +1,8 @@
-* bomaz_top: the Bomaz modulator macro (the decks .include this file; it is not a listed cell,
-* so that each leaf below keeps its own schematic, layout and extraction in the sign-off).
-*
-* Ports
-*   vdda    analog supply: both integrators' inverters and the bias block
-*   vddd    digital supply: clock generator, comparator, DAC drivers, sequencer
-*   vss     the one ground
-*   vin     modulator input, full scale +-0.35 V about vcm
-*   vcm vrefp vrefn   mid-rail and references (vcm +- 0.35 V) from the bench
-*   ibias   1 uA reference current into the pin
-*   clk     5.12 MHz clock; pd power-down (high: off)
-*   bs      bitstream, changes after clk falls, read at clk's next rising edge (1 = vin above vcm)
-*   dv      data valid, read at clk's rising edge
-*
-* Internal nets named for the benches: x1, x2 (integrator outputs), vg1, vg2 (summing nodes),
-* vbn, vbp, vtrip (bias), q, qb (decision), d1 (= Cs1's plate cs), d2, rst, rstb, the phases.
+* ------------------------------------------------------------------------------------------
+* bomaz_top.spice   Bomaz modulator macro, top level
+* ------------------------------------------------------------------------------------------
+* Not a listed cell: the decks include it, so each leaf keeps its own schematic, layout and
+* extraction in the sign-off.
 .include bomaz_int1.spice
 .include bomaz_int2.spice
 .include bomaz_comp.spice
@@ -22,11 +11,11 @@
 .include bomaz_bias.spice
 
 .subckt bomaz_top vdda vddd vss vin vcm vrefp vrefn ibias clk pd bs dv
-Xclk vddd vss clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkc bomaz_clkgen
-Xseq vddd vss clk pd rst rstb dv bomaz_seq
-Xbias vdda vss ibias pd vbn vbp vtrip bomaz_bias
-Xi1 vdda vss vin d1 x1 vg1 vg1 vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int1
-Xi2 vdda vss x1 d2 x2 vg2 vg2 vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bomaz_int2
-Xcmp vddd vss x2 vtrip clkc pd q qb bs bomaz_comp
-Xdac vddd vss vrefp vrefn vcm q qb p1 p1b p2 p2b d1 d2 bomaz_dac
+Xclk  vddd vss clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkc                            bomaz_clkgen
+Xseq  vddd vss clk pd rst rstb dv                                                    bomaz_seq
+Xbias vdda vss ibias pd vbn vbp vtrip                                                bomaz_bias
+Xi1   vdda vss vin d1 x1 vg1 vg1 vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb    bomaz_int1
+Xi2   vdda vss x1  d2 x2 vg2 vg2 vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb    bomaz_int2
+Xcmp  vddd vss x2 vtrip clkc pd q qb bs                                              bomaz_comp
+Xdac  vddd vss vrefp vrefn vcm q qb p1 p1b p2 p2b d1 d2                              bomaz_dac
 .ends bomaz_top

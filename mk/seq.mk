@@ -1,10 +1,6 @@
-# Wake-up sequencer: RTL tests, synthesis and the generated SPICE cell.
-# Included by the project's Makefile from the project root; every setting can be overridden.
-#
-#   make seq-test      lint, then the self-checking testbench in Icarus and in Verilator on the
-#                      RTL, and in Icarus on the synthesised netlist (kit's cell models)
-#   make seq-netlist   build/cells/bomaz_seq.spice (Yosys to sg13g2 cells, then netlist.py)
-
+# ----------------------------------------------------------------------------------------------
+# seq.mk               Sequencer tests, synthesis and SPICE cell
+# ----------------------------------------------------------------------------------------------
 SEQ_RTL         ?= rtl/bomaz_seq.sv
 SEQ_TB          ?= rtl/tests/bomaz_seq_tb.sv
 SEQ_TB_TOP      ?= bomaz_seq_tb

@@ -1,4 +1,6 @@
-"""Tests of the specification's sinc2 DC density (product code bomaz.density)."""
+# ----------------------------------------------------------------------------------------------
+# test_density.py      Tests of the sinc2 DC density
+# ----------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

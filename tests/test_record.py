@@ -1,5 +1,6 @@
-"""Tests of reading the macro's pins into clocked bits (bomaz.record) and of the modulator
-bench's post script, on synthetic records written the way ngspice's wrdata writes them."""
+# ----------------------------------------------------------------------------------------------
+# test_record.py       Tests of the record reader and post script
+# ----------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

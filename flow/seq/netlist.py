@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""Turn Yosys' netlist of the wake-up sequencer into the SPICE cell build/cells/bomaz_seq.spice.
-
-    python3 flow/seq/netlist.py build/seq/bomaz_seq.json build/cells/bomaz_seq.spice \
-        --cells $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        --source rtl/bomaz_seq.sv --source flow/seq/synth.tcl --command "make seq-netlist"
-
-The output holds `.subckt bomaz_seq vddd vss clk pd rst rstb dv`, one instance per standard cell
-(pins in the order of the kit's SPICE subcircuit, its VDD on vddd and VSS on vss), `.ends`, and
-then a copy of the kit's subcircuit of every cell type used, taken from the kit at build time.
-Each instance is named after the net it drives (Xd_<net>). The header says how the file was made
-and counts the transistors.
-"""
+# ----------------------------------------------------------------------------------------------
+# netlist.py           Sequencer netlist from Yosys to SPICE
+# ----------------------------------------------------------------------------------------------
 
 import argparse
 import hashlib
@@ -78,7 +69,7 @@ def file_id(path):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Sequencer netlist from Yosys to SPICE")
     ap.add_argument("json", help="Yosys write_json output")
     ap.add_argument("out", help="SPICE file to write")
     ap.add_argument("--cells", required=True, help="the kit's standard-cell SPICE file")

@@ -1,18 +1,7 @@
-# Synthesis of the wake-up sequencer rtl/bomaz_seq.sv to IHP sg13g2 standard cells.
-#
-#   TMPDIR=/tmp SEQ_OUT=build/seq yosys -c flow/seq/synth.tcl      (from the project root)
-#
-# Environment: PDK_ROOT (the kit), SEQ_RTL (default rtl/bomaz_seq.sv), SEQ_OUT (output folder,
-# default build/seq), SEQ_LIB (Liberty file, default the typical 1.2 V, 25 C corner).
-# Writes $SEQ_OUT/bomaz_seq.json (read by flow/seq/netlist.py), bomaz_seq.v (for reading) and
-# stat.txt (cell count and area). TMPDIR=/tmp keeps abc from hanging on this machine.
-#
-# Flow: generic synthesis, flops mapped with dfflibmap (all become sg13g2_dfrbpq_1: the RTL's
-# active-high asynchronous pd reset turns into one shared inverter driving RESET_B), logic mapped
-# with abc, then a dedicated sg13g2_buf_1 on each output port: rst, rstb and dv drive switch
-# gates (about 50 fF each; buf_1 is rated to 300 fF, 0.17 ns rise at 39 fF, typical Liberty),
-# and the buffer keeps that load off the flop outputs that also feed the next-state logic.
-
+# ----------------------------------------------------------------------------------------------
+# synth.tcl            Sequencer synthesis to sg13g2 cells
+# ----------------------------------------------------------------------------------------------
+# TMPDIR=/tmp keeps abc from hanging on this machine.
 yosys -import
 
 proc env_or {name default} {

@@ -1,28 +1,6 @@
-// bomaz_seq_tb: self-checking testbench of the wake-up sequencer rtl/bomaz_seq.sv.
-//
-// Three sequencers run side by side on one clk and pd: the product's (R = 16, D = 8) and two
-// with other counts (R = 5, D = 3 and R = 3, D = 6), so that the counter's non-wrapping restart
-// and a D phase longer than the R phase are covered too.
-//
-// The expectation is independent of the RTL's counter: a checker counts k, the rising edges of
-// clk since pd's last fall (k = 0 while pd is high), and expects after edge k
-//   rstb = (k >= 2 + R), rst = !rstb, dv = (k >= 2 + R + D).
-// It checks rst, rstb and dv before and after every rising edge, at every falling edge and 1 ns
-// after every rise of pd (asynchronous reset, also with the clock stopped); it fails any output
-// change that does not happen at a rising edge of clk or of pd (a glitch or a decode); and for
-// every enable it checks valid_clocks (the rising edges after pd's fall up to and including the
-// first one at which dv reads high) against R + D + 3 and, for the product's counts, <= 32.
-// One white-box check: after dv is high the counter of each instance must not move.
-//
-// Stimulus: pd held high with the clock running; pd falling at six phases of the clock period;
-// short pd pulses in the reset phase, in the dv phase and after dv; a pd pulse across a rising
-// edge; pd rising and falling with the clock stopped; re-enable after each power-down.
-// With SEQ_GATE defined it runs the product's instance alone on the synthesised netlist
-// (build/seq/bomaz_seq.v and the kit's zero-delay cell models; make seq-test-gate).
-// Last line: "N passed, M failed" (N counts the checks at edges); when M > 0, $fatal follows it
-// (non-zero exit; the simulator then adds its own notice).
-// Runs in Icarus (iverilog -g2012) and Verilator (--binary --timing).
-
+// ----------------------------------------------------------------------------------------------
+// bomaz_seq_tb.sv     Self-checking testbench of the wake-up sequencer
+// ----------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module bomaz_seq_checker #(
