@@ -1,80 +1,66 @@
-* bomaz_bias: cascode gate biases, the comparator's threshold and the power-down headers.
-*
-* Ports
-*   vdda vss   analog supply and ground
-*   ibias      the bench's 1 uA reference current, flowing into the pin
-*   pd         power-down (high: everything off; vddd-level logic, same voltage as vdda)
-*   vbn vbp    cascode gate biases of both integrators' inverters
-*   vtrip      comparator threshold: a replica of int2's inverter with its input tied to its
-*              output sits at int2's own trip point, so x2's swing centres on the threshold
-*
-* Branches (all from the one bench current):
-*   A  ibias -> MNr, a diode: the NMOS current reference (1 uA).
-*   B  MNm mirrors A at 1/2 and pulls 0.5 uA through the PMOS stack MPtb + MPdb: MPdb is a
-*      diode at the cascodes' current density (its |Vgs| tracks the cascode's threshold), MPtb
-*      below it in triode gives the input PMOS's source-drain room. Their gates are vbp.
-*   C  MPtc + MPdc copy stack B (same gates, a cascoded mirror) and feed 0.5 uA into the NMOS
-*      stack MNdc + MNtc: MNdc a diode at the NMOS cascode's density, MNtc in triode below it
-*      for the input NMOS's drain-source room. Their gates are vbn.
-*   R  the vtrip replica: int2's inverter at a quarter of its W/L, input tied to output.
-* Power-down headers: pd pulls ibias and vbn to vss, pdb pulls vbp to vdda, so every branch,
-* the replica and both integrators' cascodes are off; vtrip is pulled to vss (no floating gate).
+* ------------------------------------------------------------------------------------------
+* bomaz_bias.spice   Cascode biases, trip-point replica, power-down
+* ------------------------------------------------------------------------------------------
+
 .subckt bomaz_bias vdda vss ibias pd vbn vbp vtrip
-* A: reference diode; W/L 2/2 keeps its Vgs (~0.45 V) well inside the bench source's range
-XMNr ibias ibias vss vss sg13_lv_nmos w=2u l=2u
-* B: 1/2 mirror of A (half the width at the same L)
-XMNm vbp ibias vss vss sg13_lv_nmos w=1u l=2u
-* B: PMOS diode at int1's PMOS cascode density (6u/1u at ~11 uA is 1.8 uA a square; 0.5 uA
-* here: W/L 1/4 at L = 2 um): its |Vgs| tracks the cascode's
-XMPdb vbp vbp pb vdda sg13_lv_pmos w=0.5u l=2u
-* B: triode device under it: L = 10 um gives ~0.25 V source-drain at 0.5 uA (tt), the input
-* PMOS's room (swept: 8 um 0.22 V, 12 um 0.29 V)
-XMPtb pb vbp vdda vdda sg13_lv_pmos w=0.5u l=10u
-* C: copy of stack B, sourcing 0.5 uA into the NMOS stack
-XMPtc pc vbp vdda vdda sg13_lv_pmos w=0.5u l=10u
-XMPdc vbn vbp pc vdda sg13_lv_pmos w=0.5u l=2u
-* C: NMOS diode at int1's NMOS cascode density (1.5u/1u at ~11 uA is 7.3 uA a square; 0.5 uA
-* here: W/L 1/15)
-XMNdc vbn vbn nc vss sg13_lv_nmos w=0.3u l=4.5u
-* C: triode device under it: L = 30 um gives ~0.3 V drain-source at 0.5 uA (tt), the input
-* NMOS's room (0.25 V slow, 0.38 V fast)
-XMNtc nc vbn vss vss sg13_lv_nmos w=0.3u l=30u
 
-* R: vtrip replica of int2's inverter at a quarter of its W/L, built from int2's own devices
-* (N 0.5u/2u, P 2u/2u, cascodes N 0.5u/1u, P 2u/1u) four in series, so each segment has the
-* same short-channel behaviour: ~1 uA at the same current density, the same trip point.
-* (Measured against int2's inverter: 0.4 mV tt, 1 mV slow, 12 mV fast; lengths x4 instead
-* gave 16-20 mV.)
-XMPr1 r1 vtrip vdda vdda sg13_lv_pmos w=2u l=2u
-XMPr2 r2 vtrip r1 vdda sg13_lv_pmos w=2u l=2u
-XMPr3 r3 vtrip r2 vdda sg13_lv_pmos w=2u l=2u
-XMPr4 r4 vtrip r3 vdda sg13_lv_pmos w=2u l=2u
-XMPc1 r5 vbp r4 vdda sg13_lv_pmos w=2u l=1u
-XMPc2 vtrip vbp r5 vdda sg13_lv_pmos w=2u l=1u
-XMNc2 vtrip vbn q5 vss sg13_lv_nmos w=0.5u l=1u
-XMNc1 q5 vbn q4 vss sg13_lv_nmos w=0.5u l=1u
-XMNr4 q4 vtrip q3 vss sg13_lv_nmos w=0.5u l=2u
-XMNr3 q3 vtrip q2 vss sg13_lv_nmos w=0.5u l=2u
-XMNr2 q2 vtrip q1 vss sg13_lv_nmos w=0.5u l=2u
-XMNr1 q1 vtrip vss vss sg13_lv_nmos w=0.5u l=2u
-* decoupling of the cascode gates and the reference: the inverters' drains swing by hundreds of
-* mV each clock and couple into vbn/vbp through the cascodes' Cgd (~1 fF each); 0.5 pF holds
-* each within ~1 mV, and keeps the 1 uA reference node from being kicked (18.26 um squares,
-* 0.5 pF; 8.16 um, 0.1 pF)
-XCn vbn vss cap_cmim w=18.26u l=18.26u
-XCp vbp vdda cap_cmim w=18.26u l=18.26u
-XCr ibias vss cap_cmim w=8.16u l=8.16u
-* vtrip decoupling, 0.2 pF (11.55 um square): holds the threshold against the comparator's
-* kickback
-XCt vtrip vss cap_cmim w=11.55u l=11.55u
+* reference, series switch opens the pin in pd
+* A reference that keeps running in pd then finds no path and runs out of compliance.
+XMNs   ibias  pdb    nr     vss    sg13_lv_nmos w=1u    l=0.13u
+XMNr   nr     nr     vss    vss    sg13_lv_nmos w=2u    l=2u
+XMNm   vbp    nr     vss    vss    sg13_lv_nmos w=1u    l=2u
 
-* power-down: pdb from pd (minimum inverter; its input is the digital pd)
-XMPi pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-XMNi pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-* headers: minimum-length switches, wide enough to hold their node against the branch
-* currents (1 uA) within a few mV
-XMNpi ibias pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMNpn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPpp vbp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMNpt vtrip pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+* vbp stack, 0.5 uA: diode at the P cascode's density, triode room below
+XMPdb  vbp    vbp    pb     vdda   sg13_lv_pmos w=1u    l=2u
+XMPtb  pb     vbp    vdda   vdda   sg13_lv_pmos w=0.5u  l=6u
+
+* vbn stack: the N diode and its triode room
+* Half its current comes from a PMOS at vtrip, so the room follows the inverters' own current
+* over the corners; a fixed 0.5 uA let it grow at slow, where the inverters run at half their
+* current. The fixed share from the reference starts the loop through vtrip. A switch cuts the
+* vtrip PMOS in pd, where vtrip sits at vss.
+XMPtc  pc     vbp    vdda   vdda   sg13_lv_pmos w=0.5u  l=12u
+XMPdc  vbn    vbp    pc     vdda   sg13_lv_pmos w=0.5u  l=2u
+XMPks  ks     pd     vdda   vdda   sg13_lv_pmos w=0.5u  l=0.13u
+XMPk   vbn    vtrip  ks     vdda   sg13_lv_pmos w=0.5u  l=8u
+XMNdc  vbn    vbn    nc     vss    sg13_lv_nmos w=0.8u  l=2u
+XMNtc  nc     vbn    vss    vss    sg13_lv_nmos w=0.3u  l=4u
+
+* vtrip replica, int2's devices four in series
+* A quarter of int2's inverter at its own current density sits at its trip point. Segments of
+* int2's own W and L keep its short-channel threshold; longer single devices sat 16-20 mV low.
+XMPr1  r1     vtrip  vdda   vdda   sg13_lv_pmos w=2u    l=2u
+XMPr2  r2     vtrip  r1     vdda   sg13_lv_pmos w=2u    l=2u
+XMPr3  r3     vtrip  r2     vdda   sg13_lv_pmos w=2u    l=2u
+XMPr4  r4     vtrip  r3     vdda   sg13_lv_pmos w=2u    l=2u
+XMPc1  r5     vbp    r4     vdda   sg13_lv_pmos w=8u    l=2u
+XMPc2  r6     vbp    r5     vdda   sg13_lv_pmos w=8u    l=2u
+XMPc3  r7     vbp    r6     vdda   sg13_lv_pmos w=8u    l=2u
+XMPc4  vtrip  vbp    r7     vdda   sg13_lv_pmos w=8u    l=2u
+XMNc4  vtrip  vbn    q7     vss    sg13_lv_nmos w=4u    l=2u
+XMNc3  q7     vbn    q6     vss    sg13_lv_nmos w=4u    l=2u
+XMNc2  q6     vbn    q5     vss    sg13_lv_nmos w=4u    l=2u
+XMNc1  q5     vbn    q4     vss    sg13_lv_nmos w=4u    l=2u
+XMNr4  q4     vtrip  q3     vss    sg13_lv_nmos w=0.6u  l=2u
+XMNr3  q3     vtrip  q2     vss    sg13_lv_nmos w=0.6u  l=2u
+XMNr2  q2     vtrip  q1     vss    sg13_lv_nmos w=0.6u  l=2u
+XMNr1  q1     vtrip  vss    vss    sg13_lv_nmos w=0.6u  l=2u
+
+* decoupling, 0.5 pF on each cascode gate
+* The inverters' drains swing by hundreds of mV a clock and couple into vbn and vbp through the
+* cascodes' Cgd; 0.5 pF holds each within about 1 mV.
+XCn    vbn    vss    cap_cmim w=18.26u l=18.26u
+XCp    vbp    vdda   cap_cmim w=18.26u l=18.26u
+
+* mirror gate 0.1 pF, vtrip 0.2 pF against kickback
+XCr    nr     vss    cap_cmim w=8.16u  l=8.16u
+XCt    vtrip  vss    cap_cmim w=11.55u l=11.55u
+
+* power-down: mirrors, cascodes and vtrip parked
+XMPi   pdb    pd     vdda   vdda   sg13_lv_pmos w=0.3u  l=0.13u
+XMNi   pdb    pd     vss    vss    sg13_lv_nmos w=0.15u l=0.13u
+XMNpi  nr     pd     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
+XMNpn  vbn    pd     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
+XMPpp  vbp    pdb    vdda   vdda   sg13_lv_pmos w=0.5u  l=0.13u
+XMNpt  vtrip  pd     vss    vss    sg13_lv_nmos w=0.3u  l=0.13u
 .ends bomaz_bias

@@ -7,9 +7,9 @@
 .subckt bomaz_int2 vdda vss x1 cs x2 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 
 * cascode inverter
-* a third of int1's widths at its lengths: the same density and trip point as the vtrip
-* replica, ~4 uA at tt (5 uW share)
-Xinv  vgi x2 vbn vbp vdda vss bomaz_cinv wni=0.5u lni=2u wpi=2u lpi=2u wnc=0.5u lnc=1u wpc=2u lpc=1u
+* a third of int1's widths at its lengths, ~3.5 uA at tt (5 uW share)
+* N input 0.6 um, not 0.5: the narrow device sat 20-40 mV above int1's trip point
+Xinv  vgi x2 vbn vbp vdda vss bomaz_cinv wni=0.6u lni=2u wpi=2u lpi=2u wnc=4u lnc=2u wpc=8u lpc=2u
 
 * capacitors, a2 = C2a/Ci2 = 0.5, b2 = C2b/Ci2 = 0.125
 XC2a  vg x1 cap_cmim w=11.55u l=11.55u
