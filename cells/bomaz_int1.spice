@@ -7,9 +7,9 @@
 .subckt bomaz_int1 vdda vss vin cs x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 
 * cascode inverter
-* L = 2 um inputs: ~11 uA at tt (14 uW share), moderate inversion for gm/Id
-* P four times N: trip point near 0.54 V at 1.2 V; cascodes at L = 1 um set the gain
-Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=1.5u lni=2u wpi=6u lpi=2u wnc=1.5u lnc=1u wpc=6u lpc=1u
+* L = 2 um inputs: ~10 uA at tt (14 uW share); P four times N, trip point near 0.55 V
+* wide L = 2 um cascodes: low saturation voltage for the swing, with gain
+Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=1.5u lni=2u wpi=6u lpi=2u wnc=12u lnc=2u wpc=24u lpc=2u
 
 * capacitor array, 0.25 pF units
 * One instance a unit, so that each draws its own mismatch; a1 = 2/8 exactly.
@@ -30,19 +30,20 @@ XCx1a x1 vss cap_cmim w=12.91u l=12.91u
 XCx1b x1 vss cap_cmim w=12.91u l=12.91u
 
 * switches
-* vin sampling: driven plate, opens after p1e, so its charge never reaches vg
-Xsin  vin cs p1  p1b  vdda vss bomaz_tg wn=8u  wp=8u
-* auto-zero: summing node, kept small for its charge; Ron*Cvg pole above the p1 loop
+* vin sampling, driven plate
+* 16 um halves settle 8 time constants with a 1 kOhm source in p1 at slow. It opens after p1e,
+* so its charge lands on cs, never on vg.
+Xsin  vin cs p1  p1b  vdda vss bomaz_tg wn=16u wp=16u
+* auto-zero, summing node
+* Ron*Cvg pole above the p1 loop. Its charge (under 1 fC) and Ci1 switch's constant part cancel
+* to within 0.1 mV of systematic offset at every corner.
 Xsaz  vg  x1 p1e p1eb vdda vss bomaz_tg wn=4u  wp=4u
-* Ci1 switch on the late phase p2, so it opens after int2's auto-zero (p2e) has sampled x1
-* with this loop still closed. It sits on the x1 side: its charge lands on f1, never on vg.
-Xsci  f1  x1 p2  p2b  vdda vss bomaz_tg wn=10u wp=10u
-* reset: clears Ci1 while auto-zero holds vg
+* Ci1 switch, x1 side
+* Opens on p2, after int2's auto-zero (p2e) has sampled x1. The charge it leaves on f1 becomes
+* integrator state and bends with X1 at slow, so it is kept narrow: half-size dummies on f1
+* made that bow worse, while 4 um halves hold it within 0.3 mV and cost 3 deg of phase margin.
+Xsci  f1  x1 p2  p2b  vdda vss bomaz_tg wn=4u  wp=4u
+* reset, clears Ci1
 Xsrst f1  vg rst rstb vdda vss bomaz_tg wn=1u  wp=1u
 
-* wire loads, estimates until drawn
-Cwvg  vg vss 10f
-Cwx1  x1 vss 20f
-Cwcs  cs vss 20f
-Cwf1  f1 vss 20f
 .ends bomaz_int1
