@@ -10,7 +10,7 @@ XCORNERS  ?= ff_lowv_hot ss_bcs_cold ff_wcs_hot sf_lowv_hot fs_lowv_hot
 XBENCHES  ?= gain pm linearity offset powerdown
 
 include mk/seq.mk
--include mk/layout.mk
+include mk/layout.mk
 
 SIM_DIR := build/signoff/bomaz.sim.modulator/spec/modulator/tt
 

@@ -15,6 +15,11 @@ Bomaz pm: both inverters' phase margins, integrating and auto-zero phases
 
 .param vcmv = {vdd/2}
 
+* KLU's operating point fails on this deck, and ngspice then falls back to a transient one that
+* the 1 GH inductors never let settle (x1 sat 38 mV off vg at slow, extracted). The deck uses
+* Sparse, and checks each operating point against the inductor loops below.
+.option sparse
+
 * supplies, references and input
 Vdda   vdda     0        {vdd}
 Vddd   vddd     0        {vddd}
@@ -81,6 +86,11 @@ set num_threads=1
 
 * trip points: in p2 int1's inductor and int2's auto-zero switch hold each at its own
 op
+let dc_err = abs(v(x1A) - v(vg1A)) + abs(v(x2A) - v(vg2A))
+if dc_err > 1e-3
+  echo "ERROR: the trip-point operating point is no DC solution (outputs $&dc_err V off vg)"
+  quit 1
+end
 let vm1_now = v(x1A)
 let vm2_now = v(x2A)
 set vm1 = "$&vm1_now"
@@ -140,6 +150,11 @@ foreach pt 1 2 3 4 5 6 7 8
     let target_v = $vm2 + $vx2
   end
   print out_v target_v
+  let dc_err = abs(v(x1A) - v(vg1A) - $vx1) + abs(v(x2A) - v(vg2A) - $vx2)
+  if dc_err > 1e-3
+    echo "ERROR: at point $pt the operating point is no DC solution ($&dc_err V off the loops)"
+    quit 1
+  end
   if abs(out_v - target_v) > 0.01
     echo "ERROR: at point $pt the output $&out_v V misses its target $&target_v V by more than 10 mV (R4)"
     quit 1
