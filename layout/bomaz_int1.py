@@ -42,7 +42,7 @@ SWITCHES = [
     ('sci',  'f1',  'x1', 'p2',  'p2b',  4.0,  4.0,  1),
     ('srst', 'f1',  'vg', 'rst', 'rstb', 1.0,  1.0,  1),
 ]
-SPARE = 6                    # room for six more small transistors before the inverter
+SWITCH_ROOM = 12.0           # the switches and six more small transistors
 
 # Cascode inverter: each column holds a PMOS over an NMOS of the same length.
 INVERTER = [
@@ -58,14 +58,14 @@ INVERTER = [
 CHANNEL  = ['vbn', 'x1', 'sn', 'vgi', 'f1', 'vg', 'cs', 'vin', 'sp', 'vbp']
 N_GATES  = ['rst', 'p2e', 'p2', 'p1e', 'p1']  # under the vss rail, top first
 P_GATES  = ['rstb', 'p2eb', 'p2b', 'p1eb', 'p1b']  # over the vdda rail, bottom first
-BUSES    = ['x1', 'vss', 'vg', 'f1', 'cs']    # Metal4 risers from the array, left first
+RISERS   = ['x1', 'vss', 'vg', 'f1', 'cs']    # Metal4, beside the array, left first
 PORTS    = ('vdda vss vin cs x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb').split()
 
 PITCH    = 0.8               # Metal3 track pitch
 TRACK_W  = 0.3
 COLUMN   = 0.8               # space between transistor columns
-BUS_W    = 0.8
-BUS_PITCH = 2.5
+RISER_W  = 0.8
+RISER_PITCH = 2.5
 
 # ---- layout and helpers -------------------------------------------------------------------
 
@@ -141,7 +141,7 @@ def gap_bottom(g):
     return unit_origin(g + 1, 0)[1] + UNIT
 
 
-bus_x = {net: array_right + 4.0 + i * BUS_PITCH for i, net in enumerate(BUSES)}
+riser_x = {net: array_right + 4.0 + i * RISER_PITCH for i, net in enumerate(RISERS)}
 
 for r, row in enumerate(ARRAY):
     for c, kind in enumerate(row):
@@ -176,7 +176,8 @@ for r, row in enumerate(ARRAY):
                     else:
                         box('Metal5', x - 0.6, y - GAP, x + UNIT + 0.6, y)
 
-        # dummy plates tied on the array's outer edge
+        # Dummy plates tied together on the array's outer edge: with both plates on vss,
+        # LVS drops each dummy as a shorted device.
         if kind == 'D':
             if r in (0, ROWS - 1):
                 sign = 1 if r == 0 else -1
@@ -196,36 +197,36 @@ for r, row in enumerate(ARRAY):
 # top-plate tracks
 for g, net, first, last in TOP_TRACKS:
     ty = gap_bottom(g) + GAP / 2
-    end = bus_x[net] if last is None else unit_origin(0, last)[0] + UNIT / 2
+    end = riser_x[net] if last is None else unit_origin(0, last)[0] + UNIT / 2
     wire('TopMetal1', unit_origin(0, first)[0] + UNIT / 2, ty, end, ty, 1.64)
     if last is None:
-        via('Metal4', 'TopMetal1', bus_x[net], ty, n=2)
-        attach(net, bus_x[net], ty)
+        via('Metal4', 'TopMetal1', riser_x[net], ty, n=2)
+        attach(net, riser_x[net], ty)
 
 # lower x1 unit: left into the column gap, down past the ring, along under the array
 r, c = next((r, c) for r in range(ROWS - 1, -1, -1) for c in range(COLS) if ARRAY[r][c] == 'X')
 x, y = unit_origin(r, c)
 path = [(x + 1.0, y + UNIT / 2), (x - GAP / 2, y + UNIT / 2), (x - GAP / 2, -5.0),
-        (bus_x['x1'], -5.0)]
+        (riser_x['x1'], -5.0)]
 for (x1, y1), (x2, y2) in zip(path, path[1:]):
     wire('TopMetal1', x1, y1, x2, y2, 1.64)
-via('Metal4', 'TopMetal1', bus_x['x1'], -5.0, n=2)
-attach('x1', bus_x['x1'], -5.0)
+via('Metal4', 'TopMetal1', riser_x['x1'], -5.0, n=2)
+attach('x1', riser_x['x1'], -5.0)
 
 # bottom-plate tracks
 for key in [k for k in points if isinstance(k, tuple)]:
     _, r, net = key
     ty = points[key][0][1]
-    wire('Metal3', min(x for x, _ in points[key]), ty, bus_x[net], ty, TRACK_W)
-    via('Metal3', 'Metal4', bus_x[net], ty)
-    attach(net, bus_x[net], ty)
+    wire('Metal3', min(x for x, _ in points[key]), ty, riser_x[net], ty, TRACK_W)
+    via('Metal3', 'Metal4', riser_x[net], ty)
+    attach(net, riser_x[net], ty)
     del points[key]
 
 x, y = unit_origin(ROWS - 1, COLS - 1)
 vss_y = y + UNIT / 2 + 3.0
-box('Metal5', x + UNIT, vss_y - 0.5, bus_x['vss'] + 0.5, vss_y + 0.5)
-via('Metal4', 'Metal5', bus_x['vss'], vss_y, n=2)
-attach('vss', bus_x['vss'], vss_y)
+box('Metal5', x + UNIT, vss_y - 0.5, riser_x['vss'] + 0.5, vss_y + 0.5)
+via('Metal4', 'Metal5', riser_x['vss'], vss_y, n=2)
+attach('vss', riser_x['vss'], vss_y)
 
 # ---- transistors --------------------------------------------------------------------------
 
@@ -284,13 +285,13 @@ def transistor(kind, w, l, x, nets, gate_far, fingers=1):
     return max(r for _, r in strips) + 0.07
 
 
-block_x = bus_x[BUSES[-1]] + 3.0
+block_x = riser_x[RISERS[-1]] + 3.0
 x = block_x
 for name, a, b, en, enb, wn, wp, ng in SWITCHES:
     right = transistor('nmos', wn, L_SWITCH, x, (a, en, b), True, ng)
     transistor('pmos', wp, L_SWITCH, x, (a, enb, b), True, ng)
     x += right + COLUMN
-x = max(x, block_x + (len(SWITCHES) + SPARE // 2) * (0.81 + COLUMN))
+x = max(x, block_x + SWITCH_ROOM)
 for name, row, left, gate, right, w, l, ng in INVERTER:
     width = transistor('pmos' if row == 'p' else 'nmos', w, l, x, (left, gate, right), False, ng)
     if row == 'n':
@@ -306,20 +307,21 @@ place('ptap1', {'w': '%gu' % round(length, 2), 'l': '1u'}, block_x - 0.5, rail['
 for net, y in rail.items():
     wire('Metal1', block_x - 0.5, y, block_right, y, 1.0)
     label('Metal1', net, block_x, y)
-box('Metal1', bus_x['vss'] - 0.4, rail['vss'] - 0.5, block_x, rail['vss'] + 0.5)
-via('Metal1', 'Metal4', bus_x['vss'], rail['vss'], n=2)
-attach('vss', bus_x['vss'], rail['vss'])
+box('Metal1', riser_x['vss'] - 0.4, rail['vss'] - 0.5, block_x, rail['vss'] + 0.5)
+via('Metal1', 'Metal4', riser_x['vss'], rail['vss'], n=2)
+attach('vss', riser_x['vss'], rail['vss'])
 
 # ---- tracks and risers --------------------------------------------------------------------
 
-for net in BUSES:
-    ys = [y for x, y in points[net] if x == bus_x[net]]
+for net in RISERS:
+    ys = [y for x, y in points[net] if x == riser_x[net]]
     if net in channel_y:
-        via('Metal3', 'Metal4', bus_x[net], channel_y[net])
-        attach(net, bus_x[net], channel_y[net])
+        via('Metal3', 'Metal4', riser_x[net], channel_y[net])
+        attach(net, riser_x[net], channel_y[net])
         ys.append(channel_y[net])
-    wire('Metal4', bus_x[net], min(ys), bus_x[net], max(ys), BUS_W)
+    wire('Metal4', riser_x[net], min(ys), riser_x[net], max(ys), RISER_W)
 
+# a port that no device uses yet (p2e, p2eb) gets a labelled stub
 for net, y in list(channel_y.items()) + list(gate_y.items()):
     xs = [px for px, py in points.get(net, []) if py == y] or [block_x, block_x + 2.0]
     wire('Metal3', min(xs), y, max(max(xs), min(xs) + 1.0), y, TRACK_W)
