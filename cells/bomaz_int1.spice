@@ -35,14 +35,14 @@ XCx1b x1 vss cap_cmim w=12.91u l=12.91u
 * so its charge lands on cs, never on vg.
 Xsin  vin cs p1  p1b  vdda vss bomaz_tg wn=16u wp=16u
 * auto-zero, summing node
-* Ron*Cvg pole above the p1 loop. Its charge (under 1 fC) and Ci1 switch's constant part cancel
-* to within 0.1 mV of systematic offset at every corner.
+* Ron*Cvg pole above the p1 loop; its charge stays under 1 fC at fast.
 Xsaz  vg  x1 p1e p1eb vdda vss bomaz_tg wn=4u  wp=4u
 * Ci1 switch, x1 side
 * Opens on p2, after int2's auto-zero (p2e) has sampled x1. The charge it leaves on f1 becomes
-* integrator state and bends with X1 at slow, so it is kept narrow: half-size dummies on f1
-* made that bow worse, while 4 um halves hold it within 0.3 mV and cost 3 deg of phase margin.
-Xsci  f1  x1 p2  p2b  vdda vss bomaz_tg wn=4u  wp=4u
+* integrator state and bends with X1. On the extracted cell 8 um halves bow 0.23-0.35 mV (4 um
+* bowed 0.52 mV at slow); wider would add systematic offset (-1.2 mV here). No dummies: they
+* made the bow worse.
+Xsci  f1  x1 p2  p2b  vdda vss bomaz_tg wn=8u  wp=8u
 * reset, clears Ci1
 Xsrst f1  vg rst rstb vdda vss bomaz_tg wn=1u  wp=1u
 

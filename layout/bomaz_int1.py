@@ -39,7 +39,7 @@ SWITCHES = [
     # name    a      b     en     enb     wn     wp    fingers
     ('sin',  'vin', 'cs', 'p1',  'p1b',  16.0, 16.0, 2),
     ('saz',  'vg',  'x1', 'p1e', 'p1eb', 4.0,  4.0,  1),
-    ('sci',  'f1',  'x1', 'p2',  'p2b',  4.0,  4.0,  1),
+    ('sci',  'f1',  'x1', 'p2',  'p2b',  8.0,  8.0,  1),
     ('srst', 'f1',  'vg', 'rst', 'rstb', 1.0,  1.0,  1),
 ]
 SWITCH_ROOM = 12.0           # the switches and six more small transistors
