@@ -1,0 +1,146 @@
+.. ---------------------------------------------------------------------------------------------
+.. design_review.rst    Design-review findings and their tests
+.. ---------------------------------------------------------------------------------------------
+
+=======================================
+Bomaz design review: findings and tests
+=======================================
+
+1. Findings
+===========
+
+Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut.
+The table below gives each failing case with its severity, the fix (or the reason for none), the
+test or run that covers it, and the result now. Figures are from the run named in the README's
+results table unless a cell names another (`.ci/run` on a clean clone at commit 17883f3, int1 extracted). tt, slow and fast are the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 25 17 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - int1 sized for 85 uS at slow draws too much current at tt
+     - major
+     - Trip-point current and gm printed at three corners; power split checked against them
+     - gain; project rows int1_power (tt) and int1_gm (slow)
+     - int1 9.63 / 4.48 / 14.29 uA (tt / slow / fast), gm 85.7 / 88.3 / 72.2 uS, 11.56 uW at tt (14 uW share), gm 88.3 uS at slow (85): met. tt/slow 2.2, fast/slow 3.2
+   * - R2
+     - Cascode bias moves twice the threshold shift at fast; input devices in triode
+     - major
+     - One diode per cascode gate at the cascode's density; gain and linear range at three
+       corners
+     - gain at tt, slow, fast
+     - One diode per cascode gate kept; its room now follows the inverters (R9). a0 38.6 / 49.6 / 34.1 dB; linear range met at all three corners (R9)
+   * - R3
+     - Switches inside the integrating and auto-zero loops cost phase margin
+     - major
+     - One Ci1 switch, on the x1 side; 0.5 pF on x1 slows the auto-zero loop; both loops of
+       both inverters measured
+     - pm (rows phase_margin, int2_phase_margin, autozero_phase_margin)
+     - pm_deg 111.7 to 120.8, pm2_deg 103.5 to 152.6, pm_az_deg 93.6 to 127.7 over tt, slow and fast, int1 extracted: met (60 deg)
+   * - R4
+     - pm bench has no defined operating point in p2
+     - major
+     - 1 GH inductor and a source set each output to its trip point plus Vx; the deck quits
+       when an output misses its target by 10 mV
+     - pm at every corner and crossing
+     - Every output within 4 mV of its target at every point and corner. A further check (failure 36 of the design notes): each operating point must satisfy the inductor loops within 1 mV, because KLU's failed operating point fell back to a transient one
+   * - R5
+     - Mid-rail switches sized at slow inject too much charge at fast
+     - major
+     - Small summing-node switch (4 um halves); the Ci1 switch's constant charge and the
+       auto-zero switch's cancel
+     - offset (30 samples); linearity vos_mid_mv (systematic offset, no mismatch)
+     - abs(mean) + 3 sigma 1.42 / 1.09 / 1.47 mV (row 5 mV): met. Systematic offset -1.23 / -1.01 / -1.22 mV (budget 2 mV), mostly the 8 um Ci1 switch's charge (R10)
+   * - R6
+     - Comparator reads x2 after it goes open-loop and can move C2b
+     - major
+     - clkc rises at p1e's fall; int2's loop closed until p1; d2 bit latched in p2; inn on
+       vtrip, int2's trip-point replica
+     - modulator, one decision per corner plotted in the design notes
+     - x2 and the bit at clock 80, tt, slow, fast, plotted from the run's records (design notes, section 2): x2 holds through the end of p1 and bs follows at clk's fall at every corner
+   * - R7
+     - SNDR budget did not add up to its own target
+     - minor
+     - Budget lines rebalanced to 75.3 dB
+     - model bench (each term at each corner)
+     - Pending: the model is the next step of work
+   * - R8
+     - Bench windows too short for a legal data-valid; CI time
+     - major
+     - Fixed lead-in, 4 + 32 + 128 + 8 clocks, pd a quarter period from a clk edge; post
+       script refuses short records
+     - modulator; pytest (test_record); .ci/run time in the README
+     - valid_clocks 27 at every corner with 141 bits after dv; pytest refuses truncated and empty records; CI time 1375 s (README)
+   * - R9
+     - int1's gain collapses inside X1's range at fast
+     - critical
+     - 0.14 to 0.18 V of room under wide cascodes; the vbn stack's room follows the inverters'
+       current through a PMOS on vtrip
+     - gain: int1_swing_low/high (0.24 V), int2_swing_low/high (0.23 V) at three corners and
+       the crossings
+     - int1 0.291 / 0.291 V (tt), 0.269 / 0.329 V (slow), 0.317 / 0.251 V (fast); int2 0.295 / 0.296, 0.278 / 0.333, 0.313 / 0.265 V: met. At the 1.08 V, 85 C crossings the range falls to 0.19 to 0.22 V (pending)
+   * - R10
+     - Ci1's switch leaves X1-dependent charge on Ci1's floating plate
+     - major
+     - Narrow Ci1 switch (4 um halves); half-size dummies were tried and made the bow worse
+     - linearity (row int1_bow, 0.5 mV, every corner)
+     - int1_bow 0.346 / 0.333 / 0.227 mV, extracted: met. fs at 1.08 V, 85 C gives 0.598 mV (crossing, pending)
+   * - R11
+     - SNDR row could not see R9 or R10
+     - major
+     - Model takes each inverter's transfer curve and int1's X1-dependent offset; agreement
+       at -0.5 FS
+     - model and agreement benches
+     - Pending: the model is the next step of work
+   * - R12
+     - Power-down current with the reference still running
+     - major
+     - A series switch opens the ibias pin's branch in pd; the bench's reference is a PMOS
+       source on vdda that keeps running
+     - powerdown (row pd_current at fast)
+     - i_pd_ua 0.030 uA at fast with the reference running: met (1 uA)
+   * - R13
+     - vin sampling switch sized at tt
+     - minor
+     - 16 um halves, sized at slow
+     - linearity and offset at slow; crossings
+     - Settles about 15 time constants at slow; linearity and offset met at slow and the crossings
+   * - R14
+     - Offset bench holds the references at vcm
+     - major
+     - References at vcm +- 0.35 V, u = y (q = 1, vin at vrefp's level)
+     - offset (30 samples, every corner, extracted int1)
+     - Offset row from the new bench: met at every corner, extracted int1, 30 samples (R5's figures)
+
+2. Changes since the review
+===========================
+
+Three changes to the plan were made in this step of work. None has had a separate review yet;
+each is listed here for the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Test or run
+   * - The vbn stack takes about half its current from a PMOS on vtrip, a loop inside the
+       bias block
+     - A fixed share of the reference let the input NMOS's room grow at slow (R9); the other
+       half still comes from the reference, so the stack has no zero-current state
+     - gain at three corners and the crossings; the modulator's wake-up from pd at every corner
+   * - No dummies on Ci1's floating plate; an 8 um Ci1 switch instead
+     - Dummies made the bow worse; on the extracted cell a 4 um switch bowed 0.52 mV at slow
+     - linearity (int1_bow) at three corners and the crossings
+   * - The benches' ibias reference is a PMOS source on vdda, never an ideal current source
+     - With the pin's branch open in pd (R12), an ideal source drove the node to the
+       shunt's limit and stopped the modulator's transient at fs, 1.08 V, 85 C
+     - modulator and powerdown at every corner; modulator at the crossings

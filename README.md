@@ -7,11 +7,15 @@ SNDR on 50 uW or less, from 1.08 to 1.32 V and -40 to 85 C, with a power-down pi
 wake-up. Its integrators are auto-zeroed cascode CMOS inverters, not op-amps. Full scale is
 +-0.35 V about mid-rail.
 
-This is the first cut of the whole circuit at transistor level, converting at the typical
-corner. Corners and mismatch, the drawn first integrator, the behavioural model and the
-datasheet come later; what is not met or not built yet is listed in `signoff/pending`.
+The whole circuit is built at transistor level and closed over the three corners and mismatch,
+and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. The
+behavioural model, the SNDR script, the sequencer's flow and the datasheet are the next step of
+work; everything not met or not built yet is listed in `signoff/pending`.
 
-## Block diagram
+## 1. Block diagram
+
+The macro contains two integrators, a comparator, a feedback DAC, a clock generator, a bias
+block and the wake-up sequencer.
 
 ```
             vrefp vrefn vcm (1 kOhm each)                      ibias (1 uA into the pin)
@@ -35,85 +39,120 @@ datasheet come later; what is not met or not built yet is listed in `signoff/pen
              holds rst 16 clocks, raises dv 8 clocks later --> rst to the integrators, dv out
 ```
 
-vdda feeds the two inverters and the bias block; vddd the clock generator, comparator, DAC
-drivers and sequencer; one ground, vss. bs changes after clk falls and is read, with dv, at
-clk's next rising edge. Top level: `cells/bomaz_top.spice` (ports `vdda vddd vss vin vcm vrefp
-vrefn ibias clk pd bs dv`); one leaf a file under `cells/`.
+vdda feeds the two inverters and the bias block, and vddd the clock generator, comparator, DAC
+drivers and sequencer. There is one ground, vss. The top level is `cells/bomaz_top.spice`, with
+one leaf a file under `cells/`.
 
-## Results
+## 2. Pins
 
-Every figure below is from one run: `signoff run signoff/bomaz.toml` at commit 8d691c0
-(2026-12-23), schematics only (nothing is drawn or extracted yet), no mismatch except the
-offset row's 30 samples. tt is 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V,
-85 C. The whole table is in build/signoff/bomaz/spec/table.md after a run.
+The macro's pins are listed below.
 
-| Row (limit) | tt | slow | fast | Status |
-|---|---|---|---|---|
-| DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | 0.2433 | 0.2457 | 0.2414 | met (schematic) |
-| typical_density, project row (0.23 to 0.27 FS, tt) | 0.2433 | | | met |
-| Data-valid after enable (at most 32 clocks) | 27 | 27 | 27 | met |
-| Active power while converting (at most 50 uW, tt) | 24.98 uW | 11.84 uW | 41.96 uW | met at tt (slow and fast printed only) |
-| Power-down vdda current (at most 1 uA, fast) | | | 0.023 uA | met |
-| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | 2.87 mV | 0.67 mV | 3.21 mV | met (schematic; the row is judged extracted) |
-| First inverter phase margin, integrating phase (at least 60 deg) | 119.0 to 121.4 | 110.0 to 112.3 | 130.2 (Vx = 0, +0.19 V) | pending: at fast the deck stops (R4) at Vx = -0.19 V |
-| Auto-zero loop phase margin, pm_az_deg (printed) | 108.7 | 103.6 | not reached | |
-| First inverter DC gain (stretch, at least 60 dB, slow) | 47.3 dB | 53.9 dB | 35.1 dB | missed (stretch) |
-| First inverter trip-point power (project row, at most 14 uW, tt) | 13.48 uW | 5.11 uW | 23.01 uW | met at tt |
-| First inverter gm at its trip point (project row, at least 85 uS, slow) | 119.5 uS | 101.2 uS | 97.5 uS | met at slow |
-| First inverter linear range below / above its trip point (project rows, at least 0.24 V) | 0.108 / 0.229 V | 0.211 / 0.314 V | 0.067 / 0.228 V | pending |
-| SNDR (model), model agreement | | | | not built (pending) |
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| vdda | supply | | Analog supply, 1.08 to 1.32 V (inverters, bias) |
+| vddd | supply | | Digital supply, same voltage (clock generator, comparator, DAC, sequencer) |
+| vss | supply | | Ground |
+| vin | input | vdda | Modulator input, full scale +-0.35 V about vcm |
+| vcm | input | vdda | Mid-rail, vdd/2 |
+| vrefp, vrefn | input | vdda | References, vcm + 0.35 V and vcm - 0.35 V |
+| ibias | input | vdda | 1 uA reference current into the pin; the pin's branch opens in power-down |
+| clk | input | vddd | 5.12 MHz clock, 50 % duty cycle |
+| pd | input | vddd | Power-down, active high |
+| bs | output | vddd | Bitstream, 1 when vin is above vcm; changes after clk falls |
+| dv | output | vddd | Data valid; bs and dv are read at clk's rising edge |
 
-The run took 1424 s on this 2-core machine (the whole-macro transient is about 17 minutes a
-corner; two runs go at once). It ended SIGNOFF FAIL because `signoff/pending` did not exist yet.
-`.ci/run` on a clean clone at commit e0341a5, with the pending list, gave the same figures and
-ended SIGNOFF OPEN: the five failing items (sndr, model_agreement, phase_margin at fast,
-int1_swing_low, int1_swing_high) are the ones the pending list names.
+## 3. Results
 
-![The modulator at +0.25 FS, typical corner](docs/modulator_tt.png)
+Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
+17883f3 (2026-12-23), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
+The first integrator is simulated from its extracted layout (capacitance only) in every bench
+of both configurations; every other block is a schematic. The offset row takes 30 fixed-seed
+mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; slow is ss,
+1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-`docs/modulator_tt.png` is generated by `benches/plot_modulator.py` from that run's tt record
-(`build/signoff/bomaz/spec/modulator/tt/modulator.dat`): the bitstream as read at clk's rising
-edges with dv, and both integrator outputs, from pd's fall.
+| Row (limit) | From | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | whole macro, int1 extracted | 0.2428 | 0.2457 | 0.2409 | met |
+| typical_density (0.23 to 0.27 FS, tt) | whole macro, int1 extracted | 0.2428 | | | met |
+| Data-valid after enable (at most 32 clocks) | whole macro, int1 extracted | 27 | 27 | 27 | met |
+| Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 22.63 uW | 11.56 uW | 36.60 uW | met at tt (slow and fast printed only) |
+| Power-down vdda current, reference running (at most 1 uA, fast) | whole macro | | | 0.030 uA | met |
+| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.42 mV | 1.09 mV | 1.47 mV | met |
+| First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 111.7 to 112.0 | 103.4 to 105.4 | 120.5 to 120.8 | met |
+| Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 123.3 to 123.6 | 103.5 to 104.7 | 132.7 to 152.6 | met |
+| Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 111.5 / 102.1 | 95.4 / 93.6 | 127.7 / 109.0 | met |
+| First inverter DC gain (stretch, at least 60 dB, slow) | extracted int1 | 38.6 dB | 49.6 dB | 34.1 dB | missed (stretch) |
+| First inverter trip-point power (project row, at most 14 uW, tt) | extracted int1 | 11.56 uW | 4.84 uW | 18.87 uW | met at tt |
+| First inverter gm at its trip point (project row, at least 85 uS, slow) | extracted int1 | 85.7 uS | 88.3 uS | 72.2 uS | met at slow |
+| First inverter linear range below / above its trip point (project rows, at least 0.24 V) | extracted int1 | 0.291 / 0.291 V | 0.269 / 0.329 V | 0.317 / 0.251 V | met |
+| Second inverter linear range below / above its trip point (project rows, at least 0.23 V) | schematic | 0.295 / 0.296 V | 0.278 / 0.333 V | 0.313 / 0.265 V | met |
+| int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.346 mV | 0.333 mV | 0.227 mV | met |
+| Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.23 mV | -1.01 mV | -1.22 mV | printed |
+| bomaz_int1 DRC, LVS, extraction (int1.toml) | layout | pass, 182.8 fF of wiring | | | met |
+| bomaz_int1 area | layout | 13 260 um2 | | | printed |
+| SNDR (model), model agreement, sequencer's bench and flow | | | | | not built (pending) |
 
-## Commands
+The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
+of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From
+column says. bomaz.toml ended SIGNOFF OPEN, with every failing item on the pending list (the
+model's, the SNDR script's and the sequencer's rows, not built yet), and int1.toml ended SIGNOFF
+PASS. Its planted faults were caught: a long triode device in the bias fails int1_swing_low, and
+an unwired Ci1 unit fails LVS.
 
-    make sim     # the modulator at the typical corner: prints density, data-valid clock and
-                 # power, and writes build/sim/modulator_tt.png (bitstream, x1, x2)
-    make test    # pytest, the sequencer's RTL tests (Icarus, Verilator, gate level), and
-                 # signoff run signoff/bomaz.toml
+![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
 
-`make test` ends with the sign-off's verdict. **Only a last line of SIGNOFF PASS is signed
-off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pending`), which
-is where this first cut stands.
+![The modulator at +0.25 FS, typical corner](doc/modulator_tt.png)
 
-## Tools this project needs
+The modulator plot is generated by `benches/plot_modulator.py` from that run's tt record (the
+bitstream as read at clk's rising edges with dv, and both integrator outputs, from pd's fall).
+The layout picture is generated by `make layout-png` (layout/plot_int1.py) from the built GDS,
+and copied to doc/. The design notes (doc/design-notes.md) give the crossing corners, run
+outside CI, and every failure met. The design-review table is doc/design_review.rst.
 
-- `signoff`, the sign-off command of this machine: the project's only sign-off. It runs every
-  bench at its corners and judges the specification's rows (`signoff/bomaz.limits.toml`, a
-  copy of the locked limits) and the project's own rows (`signoff/bomaz.toml`).
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models and standard cells).
-- Icarus Verilog and Verilator (the RTL tests), Yosys with read_slang (synthesis of the
-  sequencer to sg13g2 cells).
+## 4. Commands
+
+    make sim        # the modulator at the typical corner: density, data-valid clock, power,
+                    # and build/sim/modulator_tt.png (bitstream, x1, x2)
+    make test       # pytest, the sequencer's RTL tests, and signoff run on every
+                    # configuration in signoff/
+    make layout     # build/layout/bomaz_int1.gds
+    make crossings  # the short benches at five crossing corners, outside CI
+
+`make test` ends with the sign-off's verdicts. **Only a last line of SIGNOFF PASS is signed
+off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pending`).
+
+## 5. Tools this project needs
+
+- `signoff`, the sign-off command of this machine, the project's only sign-off. It runs every
+  bench at its corners, checks the drawn first integrator (DRC, LVS, extraction) and judges the
+  specification's rows (`signoff/bomaz.limits.toml` and `signoff/int1.limits.toml`, copies of
+  the locked limits) and the project's own rows (`signoff/bomaz.toml`).
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models, standard cells, PCells).
+- KLayout's Python module in `$PYTHON_EXE` (the layout script), and KLayout, Magic and Netgen
+  for the sign-off's DRC, LVS and extraction.
+- Icarus Verilog and Verilator (the RTL tests), Yosys with read_slang (the sequencer's
+  synthesis to sg13g2 cells).
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
-`make test` with an empty HOME and prints `signoff/pending`. On this machine (2 cores), from a
-clean clone at commit caf5d94, it ran in 1358 s (23 minutes), green, ending SIGNOFF OPEN with
-the same figures (earlier clean clones: 645de65 in 1649 s, e0341a5 in 1675 s). That is
-over the plan's 20-minute budget, which is set for 8 cores; the three whole-macro transients
-(about 17 minutes each, two at a time) are most of it. `make sim` from a clean clone at commit
-2fcfb51 took 1189 s (20 minutes, synthesis included) and printed density 0.24327, valid_clocks
-27 and p_active_uw 24.979.
+`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
+clean clone at commit 17883f3, it ran in 1375 s (23 minutes), green, ending SIGNOFF OPEN for
+signoff/bomaz.toml and SIGNOFF PASS for signoff/int1.toml. The three whole-macro transients, about
+20 minutes each and run side by side, are most of it.
 
-## Repository
+## 6. Repository
 
-| Folder | What |
+The folders hold the following.
+
+| Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, sizes with their reasons; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top `bomaz_top` |
-| `benches/` | ngspice decks named by the sign-off: modulator, powerdown, offset, pm, gain; the modulator's post script and plot |
-| `bomaz/` | product code: the specification's sinc2 DC density, reading a bench record into clocked bits |
+| `cells/` | one SPICE subcircuit a block, with the reason for each size; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top level `bomaz_top` |
+| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, pm, gain); the modulator's post script and plots |
+| `layout/` | the first integrator's klayout.db script and its picture |
+| `bomaz/` | product code: the sinc2 DC density, reading a bench record into clocked bits |
 | `rtl/` | the wake-up sequencer and its self-checking testbench |
-| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, not committed) |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | pytest |
-| `docs/` | design notes, the design-review table, plots |
+| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed) |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `crossings/` | the crossing corners' configuration, run by `make crossings` |
+| `tests/` | pytest; `tests/faults/` holds the planted faults' patches |
+| `doc/` | design notes, the design-review table, plots |
