@@ -267,6 +267,10 @@ extracted cell. The model (the next step of work) must carry it.
 41. **int1.toml's phase-margin row failed with int2, the DAC and the bias listed as undrawn
     cells** ("has no layout yet"). Fix: only bomaz_int1 is listed; the pm deck includes the
     others' schematics, which signoff/bomaz.toml judges.
+42. **Stretch row inverter_gain, one recorded attempt.** L = 2 um cascodes with the room of
+    failure 24 gave 59.85 dB at slow (gain bench, schematic) but failed int1_swing_low there
+    (0.223 V) and at tt (0.239 V), because the room grew to 0.17 V. With the room trimmed back
+    the gain is 49.6 dB at slow on the extracted cell, against 60 dB: missed, printed only.
 
 ## 5. Planted faults
 
