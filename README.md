@@ -137,7 +137,9 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
 clean clone at commit 17883f3, it ran in 1375 s (23 minutes), green, ending SIGNOFF OPEN for
-signoff/bomaz.toml and SIGNOFF PASS for signoff/int1.toml. The three whole-macro transients, about
+signoff/bomaz.toml and SIGNOFF PASS for signoff/int1.toml. A second clean clone, at commit
+7496534 (comments and documents changed since), ran in 1366 s with the same verdicts and the
+same figures. The three whole-macro transients, about
 20 minutes each and run side by side, are most of it.
 
 ## 6. Repository
