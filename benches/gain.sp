@@ -2,10 +2,8 @@ Bomaz gain: both inverters' gain, linear range, current and gm
 * ------------------------------------------------------------------------------------------
 * gain.sp   Inverters' gain, linear range, trip-point current and gm
 * ------------------------------------------------------------------------------------------
-* Instance A of each integrator has its output open, instance B its output held at the trip
-* point. Every switch is open. The linear range is the output span where the gain is at least
-* half its trip-point value, taken from a 10 uV sweep: a 0.5 mV step holds only a few points
-* across the whole swing at 50 dB.
+* The linear range comes from a 10 uV sweep: a 0.5 mV step holds only a few points across the
+* whole swing at 50 dB.
 .include ../cells/bomaz_int1.spice
 .include ../cells/bomaz_int2.spice
 .include ../cells/bomaz_bias.spice

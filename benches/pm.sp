@@ -2,12 +2,9 @@ Bomaz pm: both inverters' phase margins, integrating and auto-zero phases
 * ------------------------------------------------------------------------------------------
 * pm.sp   Inverters' loop gain, integrating and auto-zero phases
 * ------------------------------------------------------------------------------------------
-* The phases are held by sources and each loop is broken between vg and the inverter's gate
-* vgi. In its integrating phase vg sees only capacitors and open switches, so a 1 GH inductor
-* with a DC source from the output to vg sets the output at the trip point plus Vx; the deck
-* stops when an output misses that target by more than 10 mV. Copy A carries the voltage
-* injections and copy B the current injections of the double-injection method. The copies
-* share only ideal sources, so each has its own 1 kOhm legs.
+* In its integrating phase vg sees only capacitors and open switches, so a 1 GH inductor with a
+* DC source from the output to vg sets the output at the trip point plus Vx. The two copies
+* share only ideal sources: a shared 1 kOhm leg coupled them.
 .include ../cells/bomaz_int1.spice
 .include ../cells/bomaz_int2.spice
 .include ../cells/bomaz_dac.spice
