@@ -11,6 +11,7 @@ XBENCHES  ?= gain pm linearity offset powerdown
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/doc.mk
 
 SIM_DIR := build/signoff/bomaz.sim.modulator/spec/modulator/tt
 

@@ -54,9 +54,9 @@ Xtop  vdda vddd 0 vin vcm vrefp vrefn ibias clk pd bs dv bomaz_top
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(bs) v(dv) v(xtop.x1) v(xtop.x2) v(vdda) v(vddd) v(vcm) v(vrefp) v(vrefn) i(Vdda) i(Vddd) i(Vcm) i(Vrp) i(Vrn)
+save v(clk) v(pd) v(bs) v(dv) v(xtop.xcore.x1) v(xtop.xcore.x2) v(vdda) v(vddd) v(vcm) v(vrefp) v(vrefn) i(Vdda) i(Vddd) i(Vcm) i(Vrp) i(Vrn)
 run
-wrdata modulator.dat v(clk) v(pd) v(dv) v(bs) v(xtop.x1) v(xtop.x2)
+wrdata modulator.dat v(clk) v(pd) v(dv) v(bs) v(xtop.xcore.x1) v(xtop.xcore.x2)
 
 * active power from data-valid on
 let pin_w = -v(vdda)*i(Vdda) - v(vddd)*i(Vddd) - v(vcm)*i(Vcm) - v(vrefp)*i(Vrp) - v(vrefn)*i(Vrn)

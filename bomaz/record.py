@@ -75,3 +75,21 @@ def valid_clocks_and_bits(rec, vdd):
     if not dv[first:].all():
         raise RecordError("dv falls again after it rose")
     return first + 1, 2 * bs[first:] - 1
+
+
+def bits_after_marker(rec, vdd):
+    """(valid_clocks, bits after data-valid as +-1) of a record with no enable: every rising
+    clk edge counts, and dv is a marker that the bench drives."""
+    t = rec["time"]
+    half = vdd / 2
+    edges = crossings(t, rec["clk"], half, rising=True)
+    when = edges - SETUP_S
+    dv = (np.interp(when, t, rec["dv"]) > half).astype(int)
+    bs = (np.interp(when, t, rec["bs"]) > half).astype(int)
+    high = np.nonzero(dv)[0]
+    if high.size == 0:
+        raise RecordError(f"dv never rises in {edges.size} clocks")
+    first = int(high[0])
+    if not dv[first:].all():
+        raise RecordError("dv falls again after it rose")
+    return first + 1, 2 * bs[first:] - 1

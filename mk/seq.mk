@@ -10,6 +10,8 @@ SEQ_STDCELL     ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LIB         ?= $(SEQ_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ_SPICE_CELLS ?= $(SEQ_STDCELL)/spice/sg13g2_stdcell.spice
 SEQ_VLOG_CELLS  ?= $(SEQ_STDCELL)/verilog/sg13g2_stdcell.v $(SEQ_STDCELL)/verilog/sg13g2_udp.v
+SEQ_BENCH_DIR   ?= $(SEQ_BUILD)/bench
+SEQ_FLOW_DIR    ?= $(SEQ_BUILD)/flow
 
 # Tools from PATH (the new Icarus and Verilator, not /usr/bin's).
 IVERILOG  ?= iverilog
@@ -26,7 +28,7 @@ SEQ_GATE_V := $(SEQ_BUILD)/bomaz_seq.v
 SEQ_GVVP   := $(SEQ_BUILD)/gate/$(SEQ_TB_TOP).vvp
 
 .PHONY: seq-test seq-lint seq-test-icarus seq-test-verilator seq-test-gate seq-synth seq-netlist \
-        seq-clean
+        seq-bench seq-flow seq-clean
 
 seq-test: seq-lint seq-test-icarus seq-test-verilator seq-test-gate
 
@@ -74,6 +76,18 @@ $(SEQ_CELL): $(SEQ_JSON) flow/seq/netlist.py
 	    --command "make seq-netlist"
 
 seq-netlist: $(SEQ_CELL)
+
+# ---- sign-off benches seq and seq_flow, outside signoff --------------------------------------
+# The scripts write into SIGNOFF_DIR whenever it is set, so it is cleared here.
+seq-bench:
+	@mkdir -p $(SEQ_BENCH_DIR)
+	env -u SIGNOFF_DIR bash flow/seq/seq_bench.sh $(SEQ_BENCH_DIR) > $(SEQ_BENCH_DIR)/figures.txt; \
+	    status=$$?; cat $(SEQ_BENCH_DIR)/figures.txt; \
+	    [ $$status -eq 0 ] && grep -qx 'failures = 0' $(SEQ_BENCH_DIR)/figures.txt
+
+seq-flow:
+	@mkdir -p $(SEQ_FLOW_DIR)
+	env -u SIGNOFF_DIR bash flow/seq/seq_flow.sh $(SEQ_FLOW_DIR)
 
 seq-clean:
 	rm -rf $(SEQ_BUILD) $(SEQ_CELL)

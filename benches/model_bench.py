@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------------------------
+# model_bench.py       Model bench: SNDR at a corner from its block runs
+# ----------------------------------------------------------------------------------------------
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bomaz import blocks, model, spice  # noqa: E402
+from bomaz.density import RecordError  # noqa: E402
+from bomaz.model import ModelError  # noqa: E402
+from bomaz.sndr import coherent_bin, sndr  # noqa: E402
+
+CLOCKS     = 2 ** 16
+TONE_DBFS  = -6.0
+TONE_HZ    = 1e3
+SEED       = 1
+HARMONICS  = range(2, 20)
+LEVELS_DB  = np.arange(-80.0, 1.0, 5.0)
+
+
+def tone(level_dbfs, n=CLOCKS):
+    """Coherent sine nearest 1 kHz at level_dbfs (V about vcm), and its frequency."""
+    k = coherent_bin(n, model.FS_HZ, TONE_HZ)
+    f = k * model.FS_HZ / n
+    amp = model.VREF * 10 ** (level_dbfs / 20)
+    return amp * np.sin(2 * np.pi * f * np.arange(n) / model.FS_HZ), f
+
+
+def harmonic_power(result, f0):
+    """Power of the in-band harmonics' bins (FS^2), from an SNDR result's spectrum."""
+    total = 0.0
+    band = int(20e3 / result.bin_hz)
+    for h in HARMONICS:
+        k = int(round(h * f0 / result.bin_hz))
+        if k > band:
+            break
+        total += float(np.sum(result.power[max(k - 3, 0):k + 4]))
+    return total
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not (run_dir and header and netlist and temp):
+        print("ERROR: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set",
+              file=sys.stderr)
+        return 2
+    try:
+        p = blocks.corner_parameters(run_dir, header, netlist, float(temp))
+        u, f0 = tone(TONE_DBFS)
+
+        # full model, with kT/C and the inverters' noise
+        full_run = model.simulate(p, u, noise=True, seed=SEED)
+        full = sndr(full_run.bits)
+
+        # noiseless: quantisation and distortion; ideal inverters: quantisation alone
+        quiet_run = model.simulate(p, u, noise=False)
+        quiet = sndr(quiet_run.bits)
+        ideal = sndr(model.simulate(model.ideal_parameters(p), u).bits)
+
+        # SNDR against level, full model
+        sweep = []
+        for level in LEVELS_DB:
+            ul, _ = tone(level)
+            r = sndr(model.simulate(p, ul, noise=True, seed=SEED).bits, tone_hz=f0)
+            sweep.append((float(level), r.sndr_db))
+    except (spice.SpiceError, ModelError, RecordError, OSError, ValueError) as err:
+        print(f"ERROR: model bench: {err}", file=sys.stderr)
+        return 1
+
+    # terms, dBc against the tone
+    tone_v2 = (model.VREF * 10 ** (TONE_DBFS / 20)) ** 2 / 2
+    ktc_dbc = model.db(model.ktc_inband(p) / tone_v2)
+    inverter_dbc = model.db(model.inverter_noise_inband(p) / tone_v2)
+    quantisation_dbc = -ideal.sndr_db
+    distortion_dbc = model.db(harmonic_power(quiet, f0) / quiet.signal_power)
+
+    print(f"sndr_db = {full.sndr_db:.2f}")
+    print(f"tone_dbfs = {full.tone_dbfs:.2f}")
+    print(f"tone_hz = {full.tone_hz:.3f}")
+    print(f"sndr_noiseless_db = {quiet.sndr_db:.2f}")
+    print(f"ktc_dbc = {ktc_dbc:.2f}")
+    print(f"inverter_noise_dbc = {inverter_dbc:.2f}")
+    print(f"quantisation_dbc = {quantisation_dbc:.2f}")
+    print(f"distortion_dbc = {distortion_dbc:.2f}")
+    print(f"x1_peak_v = {np.max(np.abs(quiet_run.x1)):.4f}")
+    print(f"x2_peak_v = {np.max(np.abs(quiet_run.x2)):.4f}")
+    print(f"leak1 = {p.injection[1]:.5f}")
+    print(f"drift1_mv = {1e3 * p.injection[0]:.4f}")
+    print("note: the inverter noise term is an estimate (white .noise floor times each "
+          "phase's closed-loop bandwidth), and so is its share of sndr_db")
+
+    # for the datasheet's plots
+    with open(os.path.join(run_dir, "model_results.json"), "w") as f:
+        json.dump({"sweep_dbfs_sndr_db": sweep, "tone_hz": f0,
+                   "spectrum_fs2": full.power.tolist()[: 4 * CLOCKS // 128],
+                   "bin_hz": full.bin_hz, "sndr_db": full.sndr_db,
+                   "bits": "".join("1" if b > 0 else "0" for b in full_run.bits)}, f)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------------------------
+# blocks.py            Model parameters from the block runs at a corner
+# ----------------------------------------------------------------------------------------------
+import os
+
+import numpy as np
+
+from . import spice
+from .model import Inverter, ModelError, Parameters, sampled_noise
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS_DECK = os.path.join(ROOT, "benches", "model_blocks.sp")
+LINEARITY_DECK = os.path.join(ROOT, "benches", "linearity.sp")
+
+BLOCK_FIGURES = ["vtrip_v", "vm1_v", "vm2_v", "gm1_s", "gm2_s", "cs1_f", "ci1_f", "cx1_f",
+                 "cvg1_f", "c2a_f", "c2b_f", "ci2_f", "cx2_f", "cvg2_f"]
+LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]
+LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
+NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
+
+
+def block_jobs(run_dir, header, netlist):
+    """The two decks that give the model its parameters, as jobs for spice.run_all."""
+    return [
+        (spice.corner_deck(BLOCKS_DECK, header, netlist), os.path.join(run_dir, "blocks"),
+         "blocks", BLOCK_FIGURES),
+        (spice.corner_deck(LINEARITY_DECK, header, netlist), os.path.join(run_dir, "linearity"),
+         "linearity", LINEARITY_FIGURES),
+    ]
+
+
+def read_curve(path, vm):
+    """A wrdata sweep (vg, x) as an Inverter about the trip point vm."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] < 2:
+        raise ModelError(f"{path}: {data.shape[0]} points, a transfer curve needs at least 100")
+    return Inverter(vg=data[:, 0] - vm, x=data[:, 1] - vm)
+
+
+def white_density(path, f_hz=NOISE_HZ):
+    """Input-referred noise density (V^2/Hz) at f_hz from a wrdata of inoise_spectrum."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10:
+        raise ModelError(f"{path}: no noise spectrum")
+    f, v = data[:, 0], data[:, 1]
+    if not f[0] < f_hz < f[-1]:
+        raise ModelError(f"{path}: spectrum does not reach {f_hz:g} Hz")
+    return float(np.exp(np.interp(np.log(f_hz), np.log(f), np.log(v)))) ** 2
+
+
+def parameters(run_dir, blocks, linearity, temp_c):
+    """Parameters from the figures and files of the two block runs."""
+    b = blocks
+    bdir = os.path.join(run_dir, "blocks")
+    int1 = read_curve(os.path.join(bdir, "curve1"), b["vm1_v"])
+    int2 = read_curve(os.path.join(bdir, "curve2"), b["vm2_v"])
+
+    # capacitors, each as the block run measured it
+    cs1, ci1, cvg1 = b["cs1_f"], b["ci1_f"], b["cvg1_f"]
+    c2a, c2b, ci2, cvg2 = b["c2a_f"], b["c2b_f"], b["ci2_f"], b["cvg2_f"]
+    if min(cs1, ci1, c2a, c2b, ci2) <= 0 or cvg1 <= cs1 + ci1 or cvg2 <= c2a + c2b + ci2:
+        raise ModelError(f"capacitances out of order: {b}")
+    load1 = b["cx1_f"] - ci1             # x1's own load: its capacitors and drains
+    load2 = b["cx2_f"] - ci2
+
+    # inverters' sampled noise, a phase each (estimate)
+    # int1  auto-zero  x1 carries its load, C2a, and vg's capacitors but Ci1 (floating)
+    #       integrate  beta = Ci1/Cvg1; x1 carries its load, C2a and Ci1 (1 - beta)
+    # int2  auto-zero  x2 carries its load and vg2's capacitors but Ci2
+    #       integrate  beta = Ci2/Cvg2; x2 carries its load and Ci2 (1 - beta)
+    s1 = white_density(os.path.join(bdir, "noise1"))
+    s2 = white_density(os.path.join(bdir, "noise2"))
+    beta1, beta2 = ci1 / cvg1, ci2 / cvg2
+    az1 = sampled_noise(s1, b["gm1_s"], load1 + c2a + cvg1 - ci1, 1.0)
+    in1 = sampled_noise(s1, b["gm1_s"], load1 + c2a + ci1 * (1 - beta1), beta1)
+    az2 = sampled_noise(s2, b["gm2_s"], load2 + cvg2 - ci2, 1.0)
+    in2 = sampled_noise(s2, b["gm2_s"], load2 + ci2 * (1 - beta2), beta2)
+
+    # int1's residual drift a clock at three states, less what its static curve accounts for
+    # The linearity run holds u = y, so a clock moves X1 by (Cvg1 - Ci1)/Ci1 e1(X1) plus the
+    # switches' share d(X1); a parabola through the three shares gives d.
+    lin = linearity
+    xs = np.array([lin["x1_lo_v"], lin["x1_mid_v"], lin["x1_hi_v"]])
+    drift = LINEARITY_A1 * 1e-3 * np.array([lin["vos_lo_mv"], lin["vos_mid_mv"],
+                                            lin["vos_hi_mv"]])
+    static = (cvg1 - ci1) / ci1 * int1.error(xs)
+    switches = drift - static
+    c2, c1, c0 = np.polyfit(xs, switches, 2)
+
+    return Parameters(
+        int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,
+        threshold=b["vtrip_v"] - b["vm2_v"],
+        injection=(float(c0), float(c1), float(c2)),
+        injection_span=(float(xs.min()) - 0.05, float(xs.max()) + 0.05),
+        temp_c=temp_c,
+        noise_az1=az1, noise_int1=in1, noise_az2=az2, noise_int2=in2,
+        notes={"noise1_v2hz": s1, "noise2_v2hz": s2, "drift_v": drift.tolist(),
+               "static_v": static.tolist(), "x1_states_v": xs.tolist(),
+               "vm1_v": b["vm1_v"], "vm2_v": b["vm2_v"]})
+
+
+def corner_parameters(run_dir, header, netlist, temp_c):
+    """Run both block decks side by side at the corner, then build the parameters."""
+    blocks, linearity = spice.run_all(block_jobs(run_dir, header, netlist))
+    return parameters(run_dir, blocks, linearity, temp_c)

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------------------------
+# spice.py             ngspice runs of the project's decks
+# ----------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+CELL_INCLUDE = re.compile(r"^\s*\.include\s+(\.\./cells/\S+)\s*$", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed, or printed less than was asked of it."""
+
+
+def corner_deck(deck, header, netlist, title=None, replace=None):
+    """A deck's text for a corner: the sign-off's header and netlist in place of its cell includes.
+
+    A cell file whose subcircuits the netlist does not hold (the top level, which is no listed
+    cell) is copied in without its own includes. replace maps a line's start (a .param name) to
+    a new line.
+    """
+    listed = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
+    lines = open(deck).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        m = CELL_INCLUDE.match(line)
+        if m:
+            path = os.path.join(os.path.dirname(deck), m.group(1))
+            text = open(path).read()
+            names = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+            if names and not names & listed:
+                body += [x for x in text.splitlines() if not x.lower().startswith(".include")]
+            continue
+        for key, new in (replace or {}).items():
+            if line.startswith(key):
+                line = new
+        body.append(line)
+    head = [title or lines[0], f".include {header}", f".include {netlist}"]
+    return "\n".join(head + body) + "\n"
+
+
+def spiceinit(run_dir):
+    """The kit's start-up file (its OSDI models) with one thread, beside the deck."""
+    kit_init = os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit")
+    with open(kit_init) as src, open(os.path.join(run_dir, ".spiceinit"), "w") as dst:
+        dst.write(src.read())
+        dst.write("\nset num_threads=1\n")
+
+
+def start(text, run_dir, name):
+    """Start ngspice on a deck's text in run_dir; returns the process and its log's path."""
+    os.makedirs(run_dir, exist_ok=True)
+    spiceinit(run_dir)
+    deck = os.path.join(run_dir, f"{name}.sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    log = os.path.join(run_dir, f"{name}.log")
+    env = dict(os.environ, PDK=KIT)
+    with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env,
+                                stdout=out, stderr=subprocess.STDOUT)
+    return proc, log
+
+
+def finish(proc, log, wanted=()):
+    """Wait for a run; its figures by name. Fails on a non-zero exit, an error line or a
+    missing figure (a failed meas keeps no value here, so it is missing)."""
+    status = proc.wait()
+    text = open(log).read()
+    if status != 0:
+        raise SpiceError(f"{log}: ngspice exited with {status}")
+    for bad in ("Simulation interrupted", "timestep too small", "singular matrix",
+                "no such vector", "no such variable", "ERROR:"):
+        if bad.lower() in text.lower():
+            raise SpiceError(f"{log}: '{bad}'")
+    figures = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    missing = [w for w in wanted if w not in figures]
+    if missing:
+        raise SpiceError(f"{log}: no value for {', '.join(missing)}")
+    return figures
+
+
+def run_all(jobs):
+    """Run decks side by side, one thread each: jobs is a list of (text, run_dir, name, wanted).
+    Returns each run's figures in order; every run is waited for before any failure is raised."""
+    started = [(start(text, run_dir, name), wanted) for text, run_dir, name, wanted in jobs]
+    results, errors = [], []
+    for (proc, log), wanted in started:
+        try:
+            results.append(finish(proc, log, wanted))
+        except SpiceError as err:
+            errors.append(str(err))
+            results.append(None)
+    if errors:
+        raise SpiceError("; ".join(errors))
+    return results
