@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bomaz import blocks, model, spice  # noqa: E402
 from bomaz.density import RecordError, sinc2_density  # noqa: E402
 from bomaz.model import ModelError  # noqa: E402
-from bomaz.record import bits_after_marker, crossings, read_wrdata  # noqa: E402
+from bomaz.record import crossings, read_wrdata, valid_clocks_and_bits  # noqa: E402
 
 DECK     = os.path.join(blocks.ROOT, "benches", "agreement.sp")
 COLUMNS  = ["clk", "dv", "bs", "x1", "x2"]
@@ -31,6 +31,9 @@ def main():
     if not (run_dir and header and netlist and temp and vddd):
         print("ERROR: SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP and _VDDD must be set", file=sys.stderr)
         return 2
+    # Below the whole-macro transients' priority: they set the sign-off's time.
+    os.nice(10)
+
     try:
         # transistors at both inputs and the model's block runs, side by side
         jobs = [(spice.corner_deck(DECK, header, netlist, replace={".param ufs": f".param ufs = {u}"}),
@@ -42,7 +45,7 @@ def main():
 
         for name, u, figure in POINTS:
             rec = read_wrdata(os.path.join(run_dir, name, "agreement.dat"), COLUMNS)
-            valid, bits = bits_after_marker(rec, float(vddd))
+            valid, bits = valid_clocks_and_bits(rec, float(vddd), from_enable=False)
             # clk's first rising edge is at t = 0, and y[0] is read at edge RESET + 1
             if valid != RESET + RELEASE + 2:
                 raise RecordError(f"{name}: dv marker read at edge {valid}, expected "

@@ -51,6 +51,9 @@ def main():
         print("ERROR: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set",
               file=sys.stderr)
         return 2
+    # Below the whole-macro transients' priority: they set the sign-off's time.
+    os.nice(10)
+
     try:
         p = blocks.corner_parameters(run_dir, header, netlist, float(temp))
         u, f0 = tone(TONE_DBFS)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # model.py             Behavioural model of the second-order modulator
 # ----------------------------------------------------------------------------------------------
+from bisect import bisect_right
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -13,6 +14,18 @@ VREF        = 0.35                       # full scale, V about vcm
 
 class ModelError(ValueError):
     """Parameters that the model cannot use (a curve that is not monotonic, a missing value)."""
+
+
+def lookup(xs, ys, x):
+    """Linear interpolation in a rising table, held at its ends (np.interp for one value, in
+    plain Python: the loop calls it four times a clock)."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    i = bisect_right(xs, x)
+    x0, x1, y0, y1 = xs[i - 1], xs[i], ys[i - 1], ys[i]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 # ---- one integrator's inverter ---------------------------------------------------------------
@@ -31,9 +44,13 @@ class Inverter:
         self._e = np.asarray(self.vg, float)[order]
         if np.any(np.diff(self._x) <= 0) or np.any(np.diff(self._e) >= 0):
             raise ModelError("transfer curve is not strictly falling over its sweep")
+        self._xl, self._el = self._x.tolist(), self._e.tolist()
 
     def error(self, X):
         return np.interp(X, self._x, self._e)
+
+    def error_at(self, X):
+        return lookup(self._xl, self._el, X)
 
     @classmethod
     def ideal(cls):
@@ -58,10 +75,10 @@ class Integrator:
         g = self.ci * x - self.ctotal * self.inverter._e
         if np.any(np.diff(g) <= 0):
             raise ModelError("integrator step is not monotonic in X")
-        self._x, self._g = x, g
+        self._x, self._g = x.tolist(), g.tolist()
 
     def step(self, rhs):
-        return float(np.interp(rhs, self._g, self._x))
+        return lookup(self._g, self._x, rhs)
 
 
 # ---- parameters ------------------------------------------------------------------------------
@@ -145,6 +162,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
         in2  = rng.normal(0.0, np.sqrt(p.noise_int2), n)
     else:
         ktc1 = ktc2 = az1 = in1 = az2 = in2 = zeros
+    u, ktc1, ktc2, az1, in1, az2, in2 = (a.tolist() for a in (u, ktc1, ktc2, az1, in1, az2, in2))
 
     bits = np.empty(n)
     x1s = np.empty(n)
@@ -159,7 +177,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
                 - p.c2b * (VREF * y_prev + ktc2[k])
                 + p.cvg2 * in2[k] - (p.cvg2 - p.ci2) * az2[k])
         X2 = i2.step(rhs2)
-        e2, m2 = float(p.int2.error(X2)), in2[k]
+        e2, m2 = p.int2.error_at(X2), in2[k]
         y = 1.0 if X2 >= p.threshold else -1.0
 
         # p2: int1 integrates
@@ -167,7 +185,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
                 + p.cvg1 * in1[k] - (p.cvg1 - p.ci1) * az1[k]
                 + p.ci1 * p.injection_at(X1))
         X1 = i1.step(rhs1)
-        e1, m1 = float(p.int1.error(X1)), in1[k]
+        e1, m1 = p.int1.error_at(X1), in1[k]
 
         bits[k], x1s[k], x2s[k] = y, X1, X2
         y_prev = y

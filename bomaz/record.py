@@ -47,45 +47,32 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def clocked_bits(rec, vdd):
-    """Samples of bs and dv at each rising clk edge after pd's fall.
+def clocked_bits(rec, vdd, from_enable=True):
+    """Samples of bs and dv at each rising clk edge after pd's fall (or at every edge).
 
     Returns (edges, dv_bits, bs_bits): edge times and the 0/1 values read there.
     """
     t = rec["time"]
     half = vdd / 2
-    pd_fall = crossings(t, rec["pd"], half, rising=False)
-    if pd_fall.size == 0:
-        raise RecordError("pd never falls: the record holds no enable")
     edges = crossings(t, rec["clk"], half, rising=True)
-    edges = edges[edges > pd_fall[0]]
+    if from_enable:
+        pd_fall = crossings(t, rec["pd"], half, rising=False)
+        if pd_fall.size == 0:
+            raise RecordError("pd never falls: the record holds no enable")
+        edges = edges[edges > pd_fall[0]]
     when = edges - SETUP_S
     dv = (np.interp(when, t, rec["dv"]) > half).astype(int)
     bs = (np.interp(when, t, rec["bs"]) > half).astype(int)
     return edges, dv, bs
 
 
-def valid_clocks_and_bits(rec, vdd):
-    """(valid_clocks, bits after data-valid as +-1), from a record."""
-    edges, dv, bs = clocked_bits(rec, vdd)
-    high = np.nonzero(dv)[0]
-    if high.size == 0:
-        raise RecordError(f"dv never rises in {edges.size} clocks after enable")
-    first = int(high[0])
-    if not dv[first:].all():
-        raise RecordError("dv falls again after it rose")
-    return first + 1, 2 * bs[first:] - 1
+def valid_clocks_and_bits(rec, vdd, from_enable=True):
+    """(valid_clocks, bits after data-valid as +-1), from a record.
 
-
-def bits_after_marker(rec, vdd):
-    """(valid_clocks, bits after data-valid as +-1) of a record with no enable: every rising
-    clk edge counts, and dv is a marker that the bench drives."""
-    t = rec["time"]
-    half = vdd / 2
-    edges = crossings(t, rec["clk"], half, rising=True)
-    when = edges - SETUP_S
-    dv = (np.interp(when, t, rec["dv"]) > half).astype(int)
-    bs = (np.interp(when, t, rec["bs"]) > half).astype(int)
+    from_enable=False counts every rising clk edge, for a record with no enable whose dv is a
+    marker that the bench drives.
+    """
+    edges, dv, bs = clocked_bits(rec, vdd, from_enable)
     high = np.nonzero(dv)[0]
     if high.size == 0:
         raise RecordError(f"dv never rises in {edges.size} clocks")
