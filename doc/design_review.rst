@@ -12,7 +12,7 @@ Bomaz design review: findings and tests
 Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut.
 The table below gives each failing case with its severity, the fix (or the reason for none), the
 test or run that covers it, and the result now. Figures are from the run named in the README's
-results table unless a cell names another (`.ci/run` on a clean clone at commit 17883f3, int1 extracted). tt, slow and fast are the locked corners.
+results table unless a cell names another (`.ci/run` on a clean clone at commit fbc4ac7, int1 extracted). tt, slow and fast are the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -70,14 +70,17 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - minor
      - Budget lines rebalanced to 75.3 dB
      - model bench (each term at each corner)
-     - Pending: the model is the next step of work
+     - Terms tt / slow / fast (dBc): kT/C -80.8 / -82.3 / -79.6; inverter noise (estimate)
+       -79.6 / -84.0 / -76.1; quantisation -84.7 / -84.7 / -83.8; harmonics -82.9 / -83.5 /
+       -81.8. sndr_db 75.7 / 78.1 / 72.9: the row (68 dB) met. The inverter-noise line misses
+       its -82 dBc budget at tt and fast, so the stretch row (74 dB) misses at fast (pending)
    * - R8
      - Bench windows too short for a legal data-valid; CI time
      - major
      - Fixed lead-in, 4 + 32 + 128 + 8 clocks, pd a quarter period from a clk edge; post
        script refuses short records
      - modulator; pytest (test_record); .ci/run time in the README
-     - valid_clocks 27 at every corner with 141 bits after dv; pytest refuses truncated and empty records; CI time 1375 s (README)
+     - valid_clocks 27 at every corner with 141 bits after dv; pytest refuses truncated and empty records; CI time 1593 s (README)
    * - R9
      - int1's gain collapses inside X1's range at fast
      - critical
@@ -98,7 +101,10 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - Model takes each inverter's transfer curve and int1's X1-dependent offset; agreement
        at -0.5 FS
      - model and agreement benches
-     - Pending: the model is the next step of work
+     - The model reads both transfer curves and int1's drift at X1 = -0.19, 0, +0.19 V at each
+       corner. density_gap 0.0005 / 0.0000 / 0.0010 FS at +0.25 FS and density_gap_m050 0.0005
+       / 0.0029 / 0.0010 FS at -0.5 FS (X1 down to -0.15 to -0.18 V on the transistors): both
+       met (0.01 FS)
    * - R12
      - Power-down current with the reference still running
      - major

@@ -8,9 +8,11 @@ wake-up. Its integrators are auto-zeroed cascode CMOS inverters, not op-amps. Fu
 +-0.35 V about mid-rail.
 
 The whole circuit is built at transistor level and closed over the three corners and mismatch,
-and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. The
-behavioural model, the SNDR script, the sequencer's flow and the datasheet are the next step of
-work; everything not met or not built yet is listed in `signoff/pending`.
+and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. A
+behavioural model with its parameters from block simulations at each corner carries the SNDR
+row, and agrees with the transistors on the DC density. The wake-up sequencer goes through the
+kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
+`signoff/pending`.
 
 ## 1. Block diagram
 
@@ -64,14 +66,19 @@ The macro's pins are listed below.
 ## 3. Results
 
 Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
-17883f3 (2026-12-23), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
+fbc4ac7 (2026-12-23), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
 The first integrator is simulated from its extracted layout (capacitance only) in every bench
 of both configurations; every other block is a schematic. The offset row takes 30 fixed-seed
 mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; slow is ss,
-1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+1.08 V, -40 C; fast is ff, 1.32 V, 85 C. The datasheet (doc/datasheet.md) gives the same
+figures with their conditions.
 
 | Row (limit) | From | tt | slow | fast | Status |
 |---|---|---|---|---|---|
+| SNDR at -6 dBFS, 1 kHz (at least 68 dB at the worst corner) | model, int1 extracted | 75.71 dB | 78.14 dB | 72.93 dB | met |
+| SNDR, stretch (74 dB) | model, int1 extracted | 75.71 dB | 78.14 dB | 72.93 dB | missed at fast (stretch) |
+| Model against transistors, DC density at +0.25 FS (at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0000 | 0.0010 | met |
+| Model against transistors at -0.5 FS (project row, at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0029 | 0.0010 | met |
 | DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | whole macro, int1 extracted | 0.2428 | 0.2457 | 0.2409 | met |
 | typical_density (0.23 to 0.27 FS, tt) | whole macro, int1 extracted | 0.2428 | | | met |
 | Data-valid after enable (at most 32 clocks) | whole macro, int1 extracted | 27 | 27 | 27 | met |
@@ -88,16 +95,20 @@ mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; s
 | Second inverter linear range below / above its trip point (project rows, at least 0.23 V) | schematic | 0.295 / 0.296 V | 0.278 / 0.333 V | 0.313 / 0.265 V | met |
 | int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.346 mV | 0.333 mV | 0.227 mV | met |
 | Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.23 mV | -1.01 mV | -1.22 mV | printed |
+| Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
+| Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
+| Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
 | bomaz_int1 DRC, LVS, extraction (int1.toml) | layout | pass, 182.8 fF of wiring | | | met |
 | bomaz_int1 area | layout | 13 260 um2 | | | printed |
-| SNDR (model), model agreement, sequencer's bench and flow | | | | | not built (pending) |
+| Macro area | estimate from the cells' devices and capacitors | about 24 600 um2 | | | printed |
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From
-column says. bomaz.toml ended SIGNOFF OPEN, with every failing item on the pending list (the
-model's, the SNDR script's and the sequencer's rows, not built yet), and int1.toml ended SIGNOFF
-PASS. Its planted faults were caught: a long triode device in the bias fails int1_swing_low, and
-an unwired Ci1 unit fails LVS.
+column says. bomaz.toml ended SIGNOFF PASS, and int1.toml ended SIGNOFF PASS. Every planted fault
+was caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's size
+fails the model's SNDR, dv one clock early fails the sequencer's bench, the SNDR script's three
+slips fail its tests, and an unwired Ci1 unit fails LVS. The SNDR's inverter-noise term is an
+estimate from `.noise` (datasheet, section 8).
 
 ![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
 
@@ -117,6 +128,13 @@ outside CI, and every failure met. The design-review table is doc/design_review.
                     # configuration in signoff/
     make layout     # build/layout/bomaz_int1.gds
     make crossings  # the short benches at five crossing corners, outside CI
+    make seq-bench  # the sequencer's logic bench (Icarus, Verilator, reset test)
+    make seq-flow   # the sequencer through the stock OpenROAD flow, and its slack
+    make area       # the area table of the datasheet
+    make datasheet-plots   # the model's spectrum and SNDR sweep, from a sign-off run
+
+A captured bitstream (one bit a line, 0/1 or -1/+1, at 5.12 MHz) gives its SNDR with
+`python3 -m bomaz.sndr FILE`.
 
 `make test` ends with the sign-off's verdicts. **Only a last line of SIGNOFF PASS is signed
 off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pending`).
@@ -131,16 +149,15 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 - KLayout's Python module in `$PYTHON_EXE` (the layout script), and KLayout, Magic and Netgen
   for the sign-off's DRC, LVS and extraction.
 - Icarus Verilog and Verilator (the RTL tests), Yosys with read_slang (the sequencer's
-  synthesis to sg13g2 cells).
+  synthesis to sg13g2 cells), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and
+  OpenSTA (the sequencer's layout and timing).
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
-clean clone at commit 17883f3, it ran in 1375 s (23 minutes), green, ending SIGNOFF OPEN for
-signoff/bomaz.toml and SIGNOFF PASS for signoff/int1.toml. A second clean clone, at commit
-7496534 (comments and documents changed since), ran in 1366 s with the same verdicts and the
-same figures. The three whole-macro transients, about
-20 minutes each and run side by side, are most of it.
+clean clone at commit fbc4ac7, it ran in 1593 s (27 minutes), green, ending SIGNOFF PASS for
+both configurations. The three whole-macro transients, 16 to 22 minutes each and run side by
+side, set most of it; the sign-off's fault runs add about 4 minutes.
 
 ## 6. Repository
 
@@ -149,12 +166,12 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top level `bomaz_top` |
-| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, pm, gain); the modulator's post script and plots |
+| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, pm, gain, agreement), the model's block deck, the model and agreement command benches, the modulator's post script and plots |
 | `layout/` | the first integrator's klayout.db script and its picture |
-| `bomaz/` | product code: the sinc2 DC density, reading a bench record into clocked bits |
+| `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the behavioural model and its parameters from block runs, reading a bench record into clocked bits |
 | `rtl/` | the wake-up sequencer and its self-checking testbench |
-| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed) |
+| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed); the logic bench and the OpenROAD flow script with its design files |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `crossings/` | the crossing corners' configuration, run by `make crossings` |
-| `tests/` | pytest; `tests/faults/` holds the planted faults' patches |
-| `doc/` | design notes, the design-review table, plots |
+| `tests/` | pytest; `tests/cases/` the SNDR script's inputs with their generator; `tests/faults/` the planted faults' patches |
+| `doc/` | datasheet, design notes, the design-review table, plots and their scripts, the area estimate |

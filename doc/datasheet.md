@@ -1,0 +1,199 @@
+# Bomaz: second-order delta-sigma modulator, IHP SG13G2
+
+## 1. Description
+
+Bomaz is a hard-macro, second-order, single-bit delta-sigma modulator for the audio and sensor
+input of a low-power microcontroller. It samples at 5.12 MHz with an oversampling ratio of 128,
+which gives a 20 kHz signal band, and delivers a bitstream for a decimation filter in the
+microcontroller. Its two integrators are auto-zeroed cascode CMOS inverters with cap_cmim
+capacitors, not op-amps, so the macro draws about 23 uW at 1.2 V. It runs from 1.08 to 1.32 V
+on sg13_lv devices over -40 to 85 C, and has a power-down pin and a defined wake-up. Full scale
+(FS) is +-0.35 V about vcm.
+
+The macro contains the blocks below. The first integrator samples vin on Cs1 (0.5 pF) while its
+inverter auto-zeroes, and integrates Cs1's charge into Ci1 (2 pF) in the other phase. The
+second integrator takes int1's output step through C2a and the fed-back bit through C2b into Ci2.
+A StrongARM comparator with an SR latch decides at the end of each p1 against vtrip, a replica
+of int2's trip point, and a transmission-gate DAC feeds the decision back to both integrators.
+
+```
+            vrefp vrefn vcm                                    ibias (1 uA into the pin)
+                 |     |                                          |
+        +--------v-----v--------+                        +--------v--------+
+        | bomaz_dac  (TGs)      |<---- q, qb ----+       | bomaz_bias      |--> vbn, vbp
+        +----+-----------+------+                |       | vtrip replica,  |--> vtrip
+             | d1        | d2                    |       | pd headers      |
+ vin ------> +-----------+----+      +-----------+----+   +----------------------+
+             | bomaz_int1     | x1   | bomaz_int2     |x2 | bomaz_comp           |--> bs
+             | Cs1 0.5p Ci1 2p|----->| C2a .2p C2b 50f|-->| StrongARM + SR latch |
+             +-------^--------+      +-------^--------+   +----------^-----------+
+                     | p1 p1e p2 p2e, rst     |                      | clkc
+ clk ------> +-------+------------------------+----------------------+---+
+             | bomaz_clkgen: non-overlapping p1/p2, early p1e/p2e, clkc  |
+             +-----------------------------------------------------------+
+ pd -------> bomaz_seq: synchronises pd, holds rst 16 clocks, raises dv 8 clocks later --> dv
+```
+
+## 2. Pins
+
+The macro's pins are listed below.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| vdda | supply | | Analog supply (inverters, bias) |
+| vddd | supply | | Digital supply at the same voltage (clock generator, comparator, DAC, sequencer) |
+| vss | supply | | Ground, one for both supplies |
+| vin | input | vdda | Modulator input, full scale +-0.35 V about vcm |
+| vcm | input | vdda | Mid-rail reference, vdd/2 |
+| vrefp, vrefn | input | vdda | References, vcm + 0.35 V and vcm - 0.35 V |
+| ibias | input | vdda | 1 uA reference current into the pin |
+| clk | input | vddd | 5.12 MHz clock, 50 % duty cycle |
+| pd | input | vddd | Power-down, active high, asynchronous |
+| bs | output | vddd | Bitstream, 1 when vin is above vcm |
+| dv | output | vddd | Data valid |
+
+## 3. Operating conditions
+
+The macro is specified and verified under the conditions below. The three corners named in the
+tables of this datasheet are tt (typical process, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst
+capacitors and resistors) and fast (ff, 1.32 V, 85 C, best capacitors and resistors).
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdda = vddd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 5.12 | | MHz |
+| Clock duty cycle | | 50 | | % |
+| Reference current into ibias | | 1 | | uA |
+| vcm | | vdd/2 | | V |
+| vrefp - vcm, vcm - vrefn | | 0.35 | | V |
+| Source impedance of vin, vcm, vrefp, vrefn and clk | | 1 | | kOhm |
+| Input range about vcm | -0.35 | | 0.35 | V |
+
+## 4. Electrical characteristics
+
+The table below gives each figure at the three corners, where it comes from and the run that made
+it. "Model" is the behavioural model of section 8 with its parameters from block simulations at
+the same corner. "Extracted" means that the first integrator is simulated from its drawn and
+extracted layout (capacitance only) while every other block is a schematic. Every figure is from
+the sign-off run inside `.ci/run` on a clean clone at commit fbc4ac7 (signoff/bomaz.toml, SIGNOFF
+PASS).
+
+| Parameter | Condition | tt | slow | fast | Limit | From |
+|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS, 1015.6 Hz, 20 kHz band, 2^16 clocks | 75.7 dB | 78.1 dB | 72.9 dB | at least 68 dB at the worst corner (stretch 74 dB, missed at fast) | model |
+| kT/C, in band | Cs1, both phases | -80.8 dBc | -82.3 dBc | -79.6 dBc | | model |
+| Inverter noise, in band (estimate) | int1, both phases | -79.6 dBc | -84.0 dBc | -76.1 dBc | | model, `.noise` |
+| Quantisation noise | ideal inverters | -84.7 dBc | -84.7 dBc | -83.8 dBc | | model |
+| Harmonic distortion | noiseless model | -82.9 dBc | -83.5 dBc | -81.8 dBc | | model |
+| DC density | +0.25 FS, from enable | 0.2428 FS | 0.2457 FS | 0.2409 FS | 0.23 to 0.27 FS | whole macro, extracted |
+| Model against transistors, DC density | +0.25 FS | 0.0005 FS | 0.0000 FS | 0.0010 FS | at most 0.01 FS | model, analog core, extracted |
+| Model against transistors, DC density | -0.5 FS | 0.0005 FS | 0.0029 FS | 0.0010 FS | at most 0.01 FS | model, analog core, extracted |
+| Data valid after enable | pd falls a quarter period after a clk edge | 27 clocks | 27 clocks | 27 clocks | at most 32 clocks | whole macro, extracted |
+| Active power | all supplies, references and ibias, converting | 22.6 uW | 11.6 uW | 36.6 uW | at most 50 uW at tt | whole macro, extracted |
+| Power-down vdda current | pd high, clock running, reference running | | | 0.030 uA | at most 1 uA at fast | whole macro |
+| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.42 mV | 1.09 mV | 1.47 mV | at most 5 mV | int1 extracted |
+| Systematic offset | no mismatch | -1.23 mV | -1.01 mV | -1.22 mV | | int1 extracted |
+| Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.35 mV | 0.33 mV | 0.23 mV | at most 0.5 mV | int1 extracted |
+| First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 111.7 deg | 103.4 deg | 120.5 deg | at least 60 deg | int1 extracted |
+| Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 123.3 deg | 103.5 deg | 132.7 deg | at least 60 deg | schematic |
+| Auto-zero phase margin, int1 / int2 | unity feedback | 102.1 / 111.5 deg | 93.6 / 95.4 deg | 109.0 / 127.7 deg | at least 60 deg | int1 extracted, int2 schematic |
+| First inverter DC gain | at its trip point | 38.6 dB | 49.6 dB | 34.1 dB | stretch: 60 dB at slow (missed) | int1 extracted |
+| First inverter linear range, below / above trip point | gain at least half its peak | 0.291 / 0.291 V | 0.269 / 0.329 V | 0.317 / 0.251 V | at least 0.24 V | int1 extracted |
+| Second inverter linear range, below / above trip point | gain at least half its peak | 0.295 / 0.296 V | 0.278 / 0.333 V | 0.313 / 0.265 V | at least 0.23 V | schematic |
+| Sequencer logic bench failures | Icarus, Verilator, gates, reset test | 0 | | | 0 | RTL and gate netlist |
+| Sequencer setup / hold slack | slow and fast Liberty, 5 % derate, after routing | slow 154.86 / 0.378 ns, fast 155.56 / 0.130 ns | | | at least 0 ns | OpenROAD flow, OpenSTA |
+| Sequencer routing, DRC and antenna violations | after the stock flow | 0 | | | 0 | OpenROAD flow |
+
+## 5. Timing
+
+The modulator is clocked by clk alone. p1 is high while clk is high and p2 while clk is low, with
+a non-overlap gap of about 5 ns on each side. The comparator decides at the end of p1, so bs
+changes after clk falls and is read by the microcontroller at the next rising edge of clk, as is
+dv. The timing is summarised below.
+
+| Signal | Event | Timing |
+|---|---|---|
+| clk | period | 195.3 ns (5.12 MHz) |
+| bs | changes | after clk's falling edge |
+| bs | read | at clk's rising edge |
+| dv | rises | after a rising edge of clk, 27 clocks after pd falls (at most 32) |
+| dv | read | at clk's rising edge, with bs |
+| pd | falls (enable) | asynchronous, synchronised by two flops on clk |
+| pd | rises (power-down) | asynchronous; rst and dv follow without a clock |
+
+The DC density of section 4 is the output of a 128-tap sinc2 filter, taps w[k] = min(k + 1,
+128 - k)/4160, over the first 128 bits read with dv high.
+
+## 6. Power-down and wake-up
+
+With pd high the bias block cuts both stacks and parks the cascode gates, so both inverters are
+off, and the clock generator holds p1, p2 and clkc low. The ibias pin's branch is opened by a
+series switch, so a reference that keeps running into the pin finds no path. The sequencer holds
+rst high and dv low, and bs is low.
+
+When pd falls the bias starts at once. The sequencer synchronises pd, holds the integrators in
+reset for 16 clocks while the bias settles and both inverters auto-zero, releases the reset and
+raises dv 8 clocks later. Bits read with dv high are valid.
+
+## 7. Area
+
+The first integrator is drawn, and its area is the bounding box of its layout. The other cells
+are not drawn, so their areas are estimates from their netlists (`make area`): each MIM
+capacitor takes (w + 4.3 um)(l + 4.3 um), the pitch of the drawn array, each transistor takes
+(W + 1 um)(L + 1 um), and every cell's sum is multiplied by 3.51, the ratio of the first
+integrator's drawn area to its own estimate by the same rule. The sequencer's standard cells are
+placed at 50 % utilisation. The table below gives the result.
+
+| Cell | Devices | Area (um2) | Source |
+|---|---|---|---|
+| bomaz_int1 | 24 | 13 260 | drawn layout |
+| bomaz_int2 | 13 | 3 004 | estimate |
+| bomaz_comp | 35 | 193 | estimate |
+| bomaz_dac | 50 | 270 | estimate |
+| bomaz_clkgen | 96 | 638 | estimate |
+| bomaz_bias | 37 | 6 124 | estimate |
+| bomaz_seq | 362 | 1 129 | estimate (standard cells) |
+| Macro | 617 | 24 618 | estimate |
+
+The total excludes top-level routing, so the macro's area will be somewhat larger. The
+estimates of bomaz_int2 and bomaz_bias are likely high, because the routing factor comes from a
+capacitor array with a dummy ring, which those cells do not need. The sequencer's own run
+through the OpenROAD flow uses a 100 um x 98 um die, because the flow's power grid needs a core
+at least 54 um wide.
+
+## 8. Behavioural model and SNDR
+
+The SNDR row is judged on a behavioural model, because spectra of 2^16 clocks are too long for
+transistor-level simulation. The model (`bomaz/model.py`) conserves charge on each summing node
+every clock. It takes each inverter's whole static transfer curve, the capacitances of both
+integrators, int1's residual drift at X1 = -0.19, 0 and +0.19 V (less the part that the transfer
+curve already gives), the comparator threshold from vtrip and int2's trip point, kT/C of Cs1
+and C2b at the corner's temperature, and the inverters' noise. All of these come from block
+simulations that the model bench runs at the same corner.
+
+The inverter noise is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The white input-referred noise floor from `.noise` at the trip point
+is multiplied by each phase's closed-loop noise bandwidth, beta gm / 4C, and drawn as a sample at
+the end of each phase.
+
+The SNDR is taken from a Hann-windowed spectrum of 2^16 bits at -6 dBFS (0.175 V), at 1015.6 Hz,
+the coherent bin nearest 1 kHz. The tone takes seven bins, and everything else up to 20 kHz
+counts as noise and distortion, except the three bins at DC. DC is left out because the input
+offset has its own specification (5 mV), which alone would read as -28 dBc at -6 dBFS.
+
+The model is compared with the transistors on the DC density. The analog core (every block but
+the sequencer) runs from a reset released at the sequencer's timing for 136 clocks, and the model
+runs the same clocks from the same reset at the same corner.
+
+The SNDR peaks near -5 dBFS. At 0 dBFS the loop overloads (about 52 dB), so inputs should stay
+below -3 dBFS.
+
+![Output spectrum at -6 dBFS, model, worst corner](model_spectrum.png)
+
+![SNDR against input level, model](model_sndr_level.png)
+
+![bomaz_int1 as drawn](bomaz_int1_layout.png)
+
+The spectrum and the SNDR sweep are drawn by `make datasheet-plots` (doc/plot_model.py) from the
+model bench's results of that run. The layout picture is drawn by `make layout-png`.
