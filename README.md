@@ -156,8 +156,11 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
 clean clone at commit fbc4ac7, it ran in 1593 s (27 minutes), green, ending SIGNOFF PASS for
-both configurations. The three whole-macro transients, 16 to 22 minutes each and run side by
-side, set most of it; the sign-off's fault runs add about 4 minutes.
+both configurations. A second clean clone at commit 959639f (documents and plots changed since)
+ran green in 2034 s (34 minutes) with the same figures: every bench ran about a quarter slower
+on this host, so the 30-minute aim is met on some runs and missed on others. The three
+whole-macro transients, 16 to 29 minutes each and run side by side, set the time; the
+sign-off's fault runs add about 4 minutes.
 
 ## 6. Repository
 

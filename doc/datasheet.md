@@ -186,8 +186,9 @@ The model is compared with the transistors on the DC density. The analog core (e
 the sequencer) runs from a reset released at the sequencer's timing for 136 clocks, and the model
 runs the same clocks from the same reset at the same corner.
 
-The SNDR peaks near -5 dBFS. At 0 dBFS the loop overloads (about 52 dB), so inputs should stay
-below -3 dBFS.
+The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
+the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's
+5 dB steps do not resolve it.
 
 ![Output spectrum at -6 dBFS, model, worst corner](model_spectrum.png)
 
