@@ -307,7 +307,10 @@ extracted cell. The model (the next step of work) must carry it.
     model's runs shared the cores with the whole-macro transients, which set the time, and
     stretched the slowest of them from about 1310 s to 1630 s. Fix: the model and agreement
     commands run at nice 10, and the model's loop interpolates in plain Python (0.3 s for 2^16
-    clocks, against about 3 s with numpy's interp on single values): 1593 s.
+    clocks, against about 3 s with numpy's interp on single values): 1593 s. A second clean
+    clone took 2034 s with every bench about a quarter slower. The modulator deck without its
+    2 ns maximum step was tried at tt, alone on the machine, and stopped after 17 minutes
+    without finishing (16 minutes with the step, beside the other benches): no gain there.
 52. **The sign-off refused pending rows for the two stretch rows** ("nothing fails under the
     pending row"): a missed stretch row is printed and fails nothing. Fix: the rows left the
     pending list; the README and the datasheet give both misses.
