@@ -83,7 +83,7 @@ def parameters(run_dir, blocks, linearity, temp_c):
     xs = np.array([lin["x1_lo_v"], lin["x1_mid_v"], lin["x1_hi_v"]])
     drift = LINEARITY_A1 * 1e-3 * np.array([lin["vos_lo_mv"], lin["vos_mid_mv"],
                                             lin["vos_hi_mv"]])
-    static = (cvg1 - ci1) / ci1 * int1.error(xs)
+    static = (cvg1 - ci1) / ci1 * np.array([int1.error(x) for x in xs])
     switches = drift - static
     c2, c1, c0 = np.polyfit(xs, switches, 2)
 

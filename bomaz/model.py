@@ -47,9 +47,6 @@ class Inverter:
         self._xl, self._el = self._x.tolist(), self._e.tolist()
 
     def error(self, X):
-        return np.interp(X, self._x, self._e)
-
-    def error_at(self, X):
         return lookup(self._xl, self._el, X)
 
     @classmethod
@@ -177,7 +174,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
                 - p.c2b * (VREF * y_prev + ktc2[k])
                 + p.cvg2 * in2[k] - (p.cvg2 - p.ci2) * az2[k])
         X2 = i2.step(rhs2)
-        e2, m2 = p.int2.error_at(X2), in2[k]
+        e2, m2 = p.int2.error(X2), in2[k]
         y = 1.0 if X2 >= p.threshold else -1.0
 
         # p2: int1 integrates
@@ -185,7 +182,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
                 + p.cvg1 * in1[k] - (p.cvg1 - p.ci1) * az1[k]
                 + p.ci1 * p.injection_at(X1))
         X1 = i1.step(rhs1)
-        e1, m1 = p.int1.error_at(X1), in1[k]
+        e1, m1 = p.int1.error(X1), in1[k]
 
         bits[k], x1s[k], x2s[k] = y, X1, X2
         y_prev = y

@@ -52,7 +52,7 @@ def test_finite_gain_leaks_as_its_equation_says():
     p = model.Parameters(int1=linear_inverter(gain), int2=model.Inverter.ideal(), **capacitors())
     i1 = model.Integrator(p.int1, p.ci1, p.cvg1)
     x = 0.19
-    rhs = p.ci1 * x - p.ci1 * p.int1.error_at(x)
+    rhs = p.ci1 * x - p.ci1 * p.int1.error(x)
     expected = (p.cvg1 - p.ci1) / p.ci1 * (-x / gain)
     assert i1.step(rhs) - x == pytest.approx(expected, rel=0.02)
 

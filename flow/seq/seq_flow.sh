@@ -4,11 +4,7 @@
 # ----------------------------------------------------------------------------------------------
 set -euo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-out=${SIGNOFF_DIR:-${1:?usage: seq_flow.sh OUTPUT_FOLDER (or SIGNOFF_DIR set)}}
-mkdir -p "$out"
-out=$(cd "$out" && pwd)
-cd "$root"
+source "$(dirname "${BASH_SOURCE[0]}")/run_folder.sh"
 
 libs=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 work=$out/orfs
