@@ -39,3 +39,14 @@ crossings: seq-netlist layout
 	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CROSSINGS) $$0 --corner $$1 --samples 0 \
 	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 	        echo "$$0 $$1 exit $$?"'
+
+# ---- transistor spectrum, outside CI ---------------------------------------------------------
+# The three corners side by side, one thread each; each run's figures land in build/spectrum/.
+SPECTRUM ?= spectrum/bomaz_spectrum.toml
+
+.PHONY: spectrum
+spectrum: seq-netlist layout
+	@mkdir -p build/spectrum
+	@for c in tt slow fast; do echo $$c; done | \
+	    xargs -P 3 -n 1 sh -c '$(SIGNOFF) sim $(SPECTRUM) spectrum --corner $$0 --samples 0 \
+	        --out build/spectrum/$$0 > build/spectrum/$$0.log 2>&1; echo "spectrum $$0 exit $$?"'

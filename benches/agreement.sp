@@ -3,6 +3,7 @@ Bomaz agreement: the analog core at a DC input, reset released by a source
 * agreement.sp   Analog core from reset's release, DC input
 * ------------------------------------------------------------------------------------------
 .include ../cells/bomaz_top.spice
+.include reference.spice
 
 * timing
 * The bias runs from the operating point (pd low throughout), so a short reset clears the
@@ -24,9 +25,7 @@ Vpd   pd      0       0
 
 * reference, a PMOS mirror
 Vdref vdref   0       {vdd}
-Iref  gref    0       1u
-XMPd  gref    gref    vdref   vdref   sg13_lv_pmos w=2u l=4u
-XMPo  ibias   gref    vdda    vdda    sg13_lv_pmos w=2u l=4u
+Xref  vdda    ibias   vdref   bench_reference
 
 * references and input, 1 kOhm each
 Vcm   vcm_s   0       {vcmv}

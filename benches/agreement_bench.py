@@ -41,7 +41,7 @@ def main():
                 for name, u, _ in POINTS]
         jobs += blocks.block_jobs(run_dir, header, netlist)
         results = spice.run_all(jobs)
-        p = blocks.parameters(run_dir, results[2], results[3], float(temp))
+        p = blocks.parameters(run_dir, results[len(POINTS):], float(temp))
 
         for name, u, figure in POINTS:
             rec = read_wrdata(os.path.join(run_dir, name, "agreement.dat"), COLUMNS)

@@ -3,6 +3,7 @@ Bomaz modulator: the whole macro from enable, at +0.25 FS
 * modulator.sp   Whole macro from enable: density, wake-up, power
 * ------------------------------------------------------------------------------------------
 .include ../cells/bomaz_top.spice
+.include reference.spice
 
 * timing
 * pd falls a quarter period after a clk edge, so the noiseless synchroniser cannot sit
@@ -20,13 +21,8 @@ Vdda  vdda    0       {vdd}
 Vddd  vddd    0       {vddd}
 
 * reference, a PMOS mirror
-* The pin's branch opens in pd, where an ideal current source would drive the node to its
-* shunt's megavolts. The mirror's diode runs from its own supply, so only the pin's 1 uA counts
-* in vdda's power.
 Vdref vdref   0       {vdd}
-Iref  gref    0       1u
-XMPd  gref    gref    vdref   vdref   sg13_lv_pmos w=2u l=4u
-XMPo  ibias   gref    vdda    vdda    sg13_lv_pmos w=2u l=4u
+Xref  vdda    ibias   vdref   bench_reference
 
 * references and input, 1 kOhm each
 Vcm   vcm_s   0       {vcmv}

@@ -5,12 +5,14 @@ import os
 
 import numpy as np
 
-from . import spice
-from .model import Inverter, ModelError, Parameters, sampled_noise
+from . import spice, transfer
+from .model import (Integrator, Inverter, ModelError, Parameters, sampled_noise,
+                    transfer_from_points)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS_DECK = os.path.join(ROOT, "benches", "model_blocks.sp")
 LINEARITY_DECK = os.path.join(ROOT, "benches", "linearity.sp")
+TRANSFER_DECK = os.path.join(ROOT, "benches", "transfer.sp")
 
 BLOCK_FIGURES = ["vtrip_v", "vm1_v", "vm2_v", "gm1_s", "gm2_s", "cs1_f", "ci1_f", "cx1_f",
                  "cvg1_f", "c2a_f", "c2b_f", "ci2_f", "cx2_f", "cvg2_f"]
@@ -18,15 +20,43 @@ LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv"
 LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 
+# The model's transfer table is read at a tenth of the transfer bench's precision, in about half
+# its time: the two tables differ by about 10 uV of X1 at slow.
+MODEL_TRANSFER_OPTIONS = ".options reltol=1e-5 vntol=1e-7"
+
 
 def block_jobs(run_dir, header, netlist):
-    """The two decks that give the model its parameters, as jobs for spice.run_all."""
+    """The decks that give the model its parameters, as jobs for spice.run_all: the blocks,
+    the linearity and the transfer runs."""
     return [
         (spice.corner_deck(BLOCKS_DECK, header, netlist), os.path.join(run_dir, "blocks"),
          "blocks", BLOCK_FIGURES),
         (spice.corner_deck(LINEARITY_DECK, header, netlist), os.path.join(run_dir, "linearity"),
          "linearity", LINEARITY_FIGURES),
-    ]
+    ] + transfer_jobs(run_dir, header, netlist, {".options": MODEL_TRANSFER_OPTIONS})
+
+
+def transfer_runs(run_dir):
+    """Folder, decision level and X1 state of each transfer run."""
+    return [(os.path.join(run_dir, f"transfer_q{'1' if y > 0 else '0'}_{i}"), y, s)
+            for y in (1, -1) for i, s in enumerate(transfer.STATES)]
+
+
+def transfer_jobs(run_dir, header, netlist, replace=None):
+    """The transfer deck once for each decision level and X1 state, as jobs for spice.run_all."""
+    return [(spice.corner_deck(TRANSFER_DECK, header, netlist,
+                               replace=dict(transfer.deck_params(y, s), **(replace or {}))),
+             folder, "transfer", []) for folder, y, s in transfer_runs(run_dir)]
+
+
+def transfer_points(run_dir):
+    """Every test clock's point from the finished transfer runs."""
+    expected = transfer.levels(open(TRANSFER_DECK).read())
+    pts = []
+    for folder, y, s in transfer_runs(run_dir):
+        with open(os.path.join(folder, "transfer.log")) as f:
+            pts += transfer.points(f.read(), y, s, expected)
+    return pts
 
 
 def read_curve(path, vm):
@@ -48,9 +78,10 @@ def white_density(path, f_hz=NOISE_HZ):
     return float(np.exp(np.interp(np.log(f_hz), np.log(f), np.log(v)))) ** 2
 
 
-def parameters(run_dir, blocks, linearity, temp_c):
-    """Parameters from the figures and files of the two block runs."""
-    b = blocks
+def parameters(run_dir, results, temp_c):
+    """Parameters from the figures and files of the block runs (results: block_jobs' figures,
+    in order)."""
+    b, linearity = results[0], results[1]
     bdir = os.path.join(run_dir, "blocks")
     int1 = read_curve(os.path.join(bdir, "curve1"), b["vm1_v"])
     int2 = read_curve(os.path.join(bdir, "curve2"), b["vm2_v"])
@@ -87,11 +118,15 @@ def parameters(run_dir, blocks, linearity, temp_c):
     switches = drift - static
     c2, c1, c0 = np.polyfit(xs, switches, 2)
 
+    # int1's input a clock, measured
+    table = transfer_from_points(transfer_points(run_dir), Integrator(int1, ci1, cvg1), cs1)
+
     return Parameters(
         int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,
         threshold=b["vtrip_v"] - b["vm2_v"],
         injection=(float(c0), float(c1), float(c2)),
         injection_span=(float(xs.min()) - 0.05, float(xs.max()) + 0.05),
+        transfer=table,
         temp_c=temp_c,
         noise_az1=az1, noise_int1=in1, noise_az2=az2, noise_int2=in2,
         notes={"noise1_v2hz": s1, "noise2_v2hz": s2, "drift_v": drift.tolist(),
@@ -101,5 +136,4 @@ def parameters(run_dir, blocks, linearity, temp_c):
 
 def corner_parameters(run_dir, header, netlist, temp_c):
     """Run both block decks side by side at the corner, then build the parameters."""
-    blocks, linearity = spice.run_all(block_jobs(run_dir, header, netlist))
-    return parameters(run_dir, blocks, linearity, temp_c)
+    return parameters(run_dir, spice.run_all(block_jobs(run_dir, header, netlist)), temp_c)

@@ -77,6 +77,71 @@ class Integrator:
     def step(self, rhs):
         return lookup(self._g, self._x, rhs)
 
+    def charge(self, X):
+        """The right-hand side that lands on X, the step's inverse."""
+        return lookup(self._x, self._g, X)
+
+
+# ---- int1's measured transfer ---------------------------------------------------------------
+@dataclass
+class Transfer:
+    """int1's input a clock as the transfer bench measured it: the charge moved into Ci1 is
+    Cs1 q(u, y, X1), with q in V on a grid of input levels u and states X1 for each decision y.
+    Between grid points q is interpolated, bilinearly; beyond them it is held."""
+    levels: np.ndarray                   # u, V, rising
+    states: dict                         # y -> X1 states, V, rising
+    table: dict                          # y -> q[state, level], V
+
+    def __post_init__(self):
+        self._u = np.asarray(self.levels, float).tolist()
+        self._x = {y: np.asarray(x, float).tolist() for y, x in self.states.items()}
+        self._q = {y: [row.tolist() for row in np.asarray(q, float)] for y, q in self.table.items()}
+        for y in (1.0, -1.0):
+            if y not in self._q:
+                raise ModelError(f"transfer table has no decision {y:+.0f}")
+            if np.any(np.diff(self._x[y]) <= 0) or np.any(np.diff(self._u) <= 0):
+                raise ModelError("transfer grid is not rising")
+
+    def input(self, u, y, X1):
+        xs, rows = self._x[y], self._q[y]
+        q = [lookup(self._u, row, u) for row in rows]
+        return lookup(xs, q, X1) if len(xs) > 1 else q[0]
+
+    def bend(self, y):
+        """Each state's q less its own straight line over u, V (state by level)."""
+        u = np.asarray(self._u)
+        out = []
+        for row in self._q[y]:
+            row = np.asarray(row)
+            out.append(row - np.polyval(np.polyfit(u, row, 1), u))
+        return np.array(out)
+
+
+def transfer_from_points(points, integrator, cs1):
+    """A Transfer from measured points (u, y, X1 before, X1's step): each point's q inverts the
+    integrator's own step, so the model run from that state and input lands where the
+    transistors did."""
+    grid = {}
+    for pt in points:
+        xb = pt.x_before
+        rhs = integrator.charge(xb + pt.step)
+        q = (rhs - integrator.ci * xb + integrator.ci * integrator.inverter.error(xb)) / cs1
+        grid.setdefault(float(pt.y), {}).setdefault(pt.state, []).append((pt.u, xb, q))
+    levels, states, table = None, {}, {}
+    for y, by_state in grid.items():
+        xs, rows = [], []
+        for state in sorted(by_state):
+            pts = sorted(by_state[state])
+            u = [p[0] for p in pts]
+            if levels is None:
+                levels = u
+            elif not np.allclose(u, levels):
+                raise ModelError("transfer points are not on one grid of levels")
+            xs.append(float(np.mean([p[1] for p in pts])))
+            rows.append([p[2] for p in pts])
+        states[y], table[y] = np.array(xs), np.array(rows)
+    return Transfer(levels=np.array(levels), states=states, table=table)
+
 
 # ---- parameters ------------------------------------------------------------------------------
 @dataclass
@@ -94,6 +159,7 @@ class Parameters:
     threshold: float = 0.0               # comparator's x2 threshold about int2's trip point
     injection: tuple = (0.0, 0.0, 0.0)   # int1's residual drift per clock, c0 + c1 X + c2 X^2
     injection_span: tuple = (-0.25, 0.25)
+    transfer: Transfer = None           # int1's measured input; None: exactly u - Vref y
     temp_c: float = 27.0
     # inverters' sampled noise at the summing node, V^2 (estimates from .noise)
     noise_az1: float = 0.0
@@ -140,7 +206,8 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
       Ci2 X2' - Cvg2 e2(X2') = Ci2 X2 - Ci2 (e2(X2) + m2) + C2a X1 - C2b Vref y[n-1]
                                + Cvg2 m2' - (Cvg2 - Ci2) a2z
     with a1z, a2z the noise that each auto-zero leaves on its summing node and d(X1) int1's
-    residual drift from its switches.
+    residual drift from its switches. With a measured transfer, Cs1 q(u, y, X1) stands for
+    Cs1 (u - Vref y) + Ci1 d(X1): the table holds the drift too.
     """
     u = np.asarray(u, float)
     n = u.size
@@ -178,9 +245,12 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
         y = 1.0 if X2 >= p.threshold else -1.0
 
         # p2: int1 integrates
-        rhs1 = (p.ci1 * X1 - p.ci1 * (e1 + m1) + p.cs1 * (u[k] + ktc1[k] - VREF * y)
-                + p.cvg1 * in1[k] - (p.cvg1 - p.ci1) * az1[k]
-                + p.ci1 * p.injection_at(X1))
+        if p.transfer is None:
+            charge = p.cs1 * (u[k] - VREF * y) + p.ci1 * p.injection_at(X1)
+        else:
+            charge = p.cs1 * p.transfer.input(u[k], y, X1)
+        rhs1 = (p.ci1 * X1 - p.ci1 * (e1 + m1) + charge + p.cs1 * ktc1[k]
+                + p.cvg1 * in1[k] - (p.cvg1 - p.ci1) * az1[k])
         X1 = i1.step(rhs1)
         e1, m1 = p.int1.error(X1), in1[k]
 

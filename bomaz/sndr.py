@@ -20,6 +20,13 @@ TONE_MARGIN_DB   = 30                    # peak bin over the band's median bin
 MIN_TONE_DBFS    = -140
 FULL_SCALE_POWER = 0.5                   # sine of amplitude 1
 
+# Short records (short=True): 4096 samples, a coherent tone two bins clear of DC. A coherent
+# tone under the Hann window fills exactly its own bin and one each side, and DC bins 0 and 1.
+# Noise in those five bins is not counted: white noise reads about 1.2 dB better than it is.
+SHORT_BAND_BINS  = 16
+SHORT_DC_BINS    = 2
+SHORT_TONE_BINS  = 1
+
 
 @dataclass(frozen=True)
 class SndrResult:
@@ -57,14 +64,14 @@ def band_bins(n, fs, band_hz):
     return int(math.floor(band_hz * n / fs + 1e-9))
 
 
-def check_length(n, fs, band_hz):
+def check_length(n, fs, band_hz, min_bins=MIN_BAND_BINS):
     if n == 0:
         raise RecordError("empty record: no samples")
-    if band_bins(n, fs, band_hz) < MIN_BAND_BINS:
-        need = math.ceil(MIN_BAND_BINS * fs / band_hz - 1e-9)
+    if band_bins(n, fs, band_hz) < min_bins:
+        need = math.ceil(min_bins * fs / band_hz - 1e-9)
         raise RecordError(
             f"truncated record: {n} samples, a {band_hz / 1e3:g} kHz band at {fs / 1e6:g} MHz "
-            f"needs {need} ({MIN_BAND_BINS} bins)")
+            f"needs {need} ({min_bins} bins)")
 
 
 # ----------------------------------------------------------------------------------------------
@@ -96,18 +103,24 @@ def coherent_bin(n, fs, f_target):
     raise ValueError(f"no bin prime to {n} below fs/2")
 
 
-def sndr_of_samples(x, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_hz=None):
+def sndr_of_samples(x, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_hz=None,
+                    short=False):
     """SNDR of real samples in FS (a full-scale sine has amplitude 1).
 
     tone_hz names a known tone, which may then lie below the noise; without it the largest
-    in-band bin is the tone and must stand clear of the noise.
+    in-band bin is the tone and must stand clear of the noise. short=True takes a record of
+    half the default's band bins, with a coherent tone's three bins and two DC bins.
     """
+    if short:
+        min_bins, dc_bins, tone_bins = SHORT_BAND_BINS, SHORT_DC_BINS, SHORT_TONE_BINS
+    else:
+        min_bins, dc_bins, tone_bins = MIN_BAND_BINS, DC_BINS, TONE_BINS
     x = np.asarray(x, dtype=float).ravel()
     if not np.all(np.isfinite(x)):
         raise RecordError("the record holds NaN or infinite samples")
     if not 0 < band_hz < fs / 2:
         raise ValueError(f"band {band_hz:g} Hz must lie between 0 and fs/2 ({fs / 2:g} Hz)")
-    check_length(x.size, fs, band_hz)
+    check_length(x.size, fs, band_hz, min_bins)
 
     power = power_spectrum(x)
     top = band_bins(x.size, fs, band_hz)
@@ -115,29 +128,29 @@ def sndr_of_samples(x, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_h
 
     # tone
     if tone_hz is None:
-        peak = DC_BINS + int(np.argmax(in_band[DC_BINS:]))
+        peak = dc_bins + int(np.argmax(in_band[dc_bins:]))
     else:
         peak = int(round(tone_hz * x.size / fs))
         if not 0 < peak <= top:
             raise ValueError(f"tone {tone_hz:g} Hz lies outside the band")
     tone = np.zeros(power.size, dtype=bool)
-    tone[peak - TONE_BINS:peak + TONE_BINS + 1] = True
+    tone[peak - tone_bins:peak + tone_bins + 1] = True
     signal = float(np.sum(power[tone]))
-    median = float(np.median(in_band[DC_BINS:]))
+    median = float(np.median(in_band[dc_bins:]))
     if tone_hz is None and (signal < FULL_SCALE_POWER * 10 ** (MIN_TONE_DBFS / 10)
                             or in_band[peak] < median * 10 ** (TONE_MARGIN_DB / 10)):
         raise RecordError(f"no tone in band: the largest bin stands less than {TONE_MARGIN_DB} dB "
                           "above the band's median")
-    if peak - TONE_BINS < DC_BINS:
+    if peak - tone_bins < dc_bins:
         raise RecordError(f"no tone in band clear of DC: the peak is bin {peak}, a tone needs bin "
-                          f"{DC_BINS + TONE_BINS} or above")
+                          f"{dc_bins + tone_bins} or above")
 
     # noise and distortion
     # DC's bins are left out by default: the input offset has its own row, and a millivolt of
     # it would otherwise read as -40 dBc. dc_is_distortion=True counts them, as it does harmonics.
     rest = ~tone[:top + 1]
     if not dc_is_distortion:
-        rest[:DC_BINS] = False
+        rest[:dc_bins] = False
     noise = float(np.sum(in_band[rest]))
 
     bin_hz = fs / x.size
@@ -151,9 +164,9 @@ def sndr_of_samples(x, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_h
                       power        = power)
 
 
-def sndr(bits, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_hz=None):
+def sndr(bits, fs=FS_HZ, band_hz=BAND_HZ, dc_is_distortion=False, tone_hz=None, short=False):
     """SNDR of a bitstream (0/1 or -1/+1) with one tone in band."""
-    return sndr_of_samples(bipolar(bits), fs, band_hz, dc_is_distortion, tone_hz)
+    return sndr_of_samples(bipolar(bits), fs, band_hz, dc_is_distortion, tone_hz, short)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -202,11 +215,14 @@ def main(argv=None):
     parser.add_argument("file", help="one bit a line, 0/1 or -1/+1")
     parser.add_argument("--fs", type=float, default=FS_HZ, help="bit rate in Hz")
     parser.add_argument("--dc", action="store_true", help="count DC's bins as distortion")
+    parser.add_argument("--short", action="store_true",
+                        help=f"accept a record of {SHORT_BAND_BINS} band bins (a coherent tone)")
     args = parser.parse_args(argv)
     if not args.fs > 0:
         parser.error(f"--fs {args.fs:g} must be positive")
     try:
-        result = sndr(read_bits(args.file), fs=args.fs, dc_is_distortion=args.dc)
+        result = sndr(read_bits(args.file), fs=args.fs, dc_is_distortion=args.dc,
+                      short=args.short)
     except (OSError, RecordError, ValueError) as err:
         print(f"ERROR: {args.file}: {err}", file=sys.stderr)
         return 1

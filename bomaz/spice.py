@@ -8,6 +8,7 @@ import subprocess
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+(\.\./cells/\S+)\s*$", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -18,7 +19,8 @@ def corner_deck(deck, header, netlist, title=None, replace=None):
     """A deck's text for a corner: the sign-off's header and netlist in place of its cell includes.
 
     A cell file whose subcircuits the netlist does not hold (the top level, which is no listed
-    cell) is copied in without its own includes. replace maps a line's start (a .param name) to
+    cell) is copied in without its own includes; any other include is given its absolute path,
+    since the deck runs in another folder. replace maps a line's start (a .param name) to
     a new line.
     """
     listed = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
@@ -33,6 +35,9 @@ def corner_deck(deck, header, netlist, title=None, replace=None):
             if names and not names & listed:
                 body += [x for x in text.splitlines() if not x.lower().startswith(".include")]
             continue
+        m = INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(1)):
+            line = f".include {os.path.join(os.path.dirname(os.path.abspath(deck)), m.group(1))}"
         for key, new in (replace or {}).items():
             if line.startswith(key):
                 line = new

@@ -7,9 +7,11 @@
 .subckt bomaz_int1 vdda vss vin cs x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 
 * cascode inverter
-* L = 2 um inputs: ~10 uA at tt (14 uW share); P four times N, trip point near 0.55 V
-* wide L = 2 um cascodes: low saturation voltage for the swing, with gain
-Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=1.5u lni=2u wpi=6u lpi=2u wnc=12u lnc=2u wpc=24u lpc=2u
+* L = 2 um inputs: ~11 uA at tt (14 uW share); P four times N, trip point near 0.55 V
+* L = 2 um cascodes, 20 times the inputs' width: low saturation voltage for the swing, and the
+* current that slews x1 in p2 at slow. At 12/24 um the cascode starved the input device (sn
+* near 80 mV), and p2 ended 12 mV of X1 short, bent with the step.
+Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=1.55u lni=2u wpi=6.2u lpi=2u wnc=36u lnc=2u wpc=72u lpc=2u
 
 * capacitor array, 0.25 pF units
 * One instance a unit, so that each draws its own mismatch; a1 = 2/8 exactly.
@@ -24,10 +26,11 @@ XCi1f vg f1 cap_cmim w=12.91u l=12.91u
 XCi1g vg f1 cap_cmim w=12.91u l=12.91u
 XCi1h vg f1 cap_cmim w=12.91u l=12.91u
 
-* x1 load, 2 units
-* Slows the auto-zero loop (beta = 1) below the auto-zero switch's pole (R3).
-XCx1a x1 vss cap_cmim w=12.91u l=12.91u
-XCx1b x1 vss cap_cmim w=12.91u l=12.91u
+* x1 load, 2 units, in the auto-zero phase only
+* Slows the auto-zero loop (beta = 1) below the auto-zero switch's pole (R3). Left on x1 in p2
+* it was 0.5 of the integrating loop's 1.3 pF, and p2 ended with vg 2 mV short at slow.
+XCx1a cx vss cap_cmim w=12.91u l=12.91u
+XCx1b cx vss cap_cmim w=12.91u l=12.91u
 
 * switches
 * vin sampling, driven plate
@@ -43,6 +46,10 @@ Xsaz  vg  x1 p1e p1eb vdda vss bomaz_tg wn=4u  wp=4u
 * bowed 0.52 mV at slow); wider would add systematic offset (-1.2 mV here). No dummies: they
 * made the bow worse.
 Xsci  f1  x1 p2  p2b  vdda vss bomaz_tg wn=8u  wp=8u
+* x1 load switch
+* Opens with the auto-zero switch, while x1 sits at its trip point, so its charge is the same
+* every clock; cx floats at that level through p2.
+Xscx  cx  x1 p1e p1eb vdda vss bomaz_tg wn=8u  wp=8u
 * reset, clears Ci1
 Xsrst f1  vg rst rstb vdda vss bomaz_tg wn=1u  wp=1u
 

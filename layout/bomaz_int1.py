@@ -22,13 +22,13 @@ ARRAY = ['DDDDDD',
          'DCSSCD',
          'DXCCCD',
          'DDDDDD']
-PLATES = {'S': ('vg', 'cs'), 'C': ('vg', 'f1'), 'X': ('x1', 'vss'), 'D': ('vss', 'vss')}
+PLATES = {'S': ('vg', 'cs'), 'C': ('vg', 'f1'), 'X': ('cx', 'vss'), 'D': ('vss', 'vss')}
 
-# Top-plate tracks on TopMetal1 in the gaps under each row. No x1 track runs beside a vg
-# plate: the lower x1 unit leaves the array on its own path below it.
+# Top-plate tracks on TopMetal1 in the gaps under each row. No cx track runs beside a vg
+# plate: the lower x1 load unit leaves the array on its own path below it.
 TOP_TRACKS = [
     # gap  net   columns (None: on to the riser)
-    (0,   'x1', 4, None),
+    (0,   'cx', 4, None),
     (1,   'vg', 1, 3),
     (2,   'vg', 2, None),
 ]
@@ -40,6 +40,7 @@ SWITCHES = [
     ('sin',  'vin', 'cs', 'p1',  'p1b',  16.0, 16.0, 2),
     ('saz',  'vg',  'x1', 'p1e', 'p1eb', 4.0,  4.0,  1),
     ('sci',  'f1',  'x1', 'p2',  'p2b',  8.0,  8.0,  1),
+    ('scx',  'cx',  'x1', 'p1e', 'p1eb', 8.0,  8.0,  1),
     ('srst', 'f1',  'vg', 'rst', 'rstb', 1.0,  1.0,  1),
 ]
 SWITCH_ROOM = 12.0           # the switches and six more small transistors
@@ -47,18 +48,18 @@ SWITCH_ROOM = 12.0           # the switches and six more small transistors
 # Cascode inverter: each column holds a PMOS over an NMOS of the same length.
 INVERTER = [
     # name   row  left    gate   right  w     l    fingers
-    ('MP1', 'p', 'vdda', 'vgi', 'sp',  6.0,  2.0, 1),
-    ('MN1', 'n', 'vss',  'vgi', 'sn',  1.5,  2.0, 1),
-    ('MP2', 'p', 'sp',   'vbp', 'x1',  24.0, 2.0, 2),
-    ('MN2', 'n', 'sn',   'vbn', 'x1',  12.0, 2.0, 2),
+    ('MP1', 'p', 'vdda', 'vgi', 'sp',  6.2,  2.0, 1),
+    ('MN1', 'n', 'vss',  'vgi', 'sn',  1.55, 2.0, 1),
+    ('MP2', 'p', 'sp',   'vbp', 'x1',  72.0, 2.0, 6),
+    ('MN2', 'n', 'sn',   'vbn', 'x1',  36.0, 2.0, 6),
 ]
 
 # Tracks, bottom first. A P terminal drops to a track below an N terminal's in the same
 # column, so sn and vbn stay under sp and vbp; x1 keeps away from vg, vgi and f1.
-CHANNEL  = ['vbn', 'x1', 'sn', 'vgi', 'f1', 'vg', 'cs', 'vin', 'sp', 'vbp']
+CHANNEL  = ['vbn', 'x1', 'cx', 'sn', 'vgi', 'f1', 'vg', 'cs', 'vin', 'sp', 'vbp']
 N_GATES  = ['rst', 'p2e', 'p2', 'p1e', 'p1']  # under the vss rail, top first
 P_GATES  = ['rstb', 'p2eb', 'p2b', 'p1eb', 'p1b']  # over the vdda rail, bottom first
-RISERS   = ['x1', 'vss', 'vg', 'f1', 'cs']    # Metal4, beside the array, left first
+RISERS   = ['cx', 'vss', 'vg', 'f1', 'cs']    # Metal4, beside the array, left first
 PORTS    = ('vdda vss vin cs x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb').split()
 
 PITCH    = 0.8               # Metal3 track pitch
@@ -203,15 +204,15 @@ for g, net, first, last in TOP_TRACKS:
         via('Metal4', 'TopMetal1', riser_x[net], ty, n=2)
         attach(net, riser_x[net], ty)
 
-# lower x1 unit: left into the column gap, down past the ring, along under the array
+# lower x1 load unit: left into the column gap, down past the ring, along under the array
 r, c = next((r, c) for r in range(ROWS - 1, -1, -1) for c in range(COLS) if ARRAY[r][c] == 'X')
 x, y = unit_origin(r, c)
 path = [(x + 1.0, y + UNIT / 2), (x - GAP / 2, y + UNIT / 2), (x - GAP / 2, -5.0),
-        (riser_x['x1'], -5.0)]
+        (riser_x['cx'], -5.0)]
 for (x1, y1), (x2, y2) in zip(path, path[1:]):
     wire('TopMetal1', x1, y1, x2, y2, 1.64)
-via('Metal4', 'TopMetal1', riser_x['x1'], -5.0, n=2)
-attach('x1', riser_x['x1'], -5.0)
+via('Metal4', 'TopMetal1', riser_x['cx'], -5.0, n=2)
+attach('cx', riser_x['cx'], -5.0)
 
 # bottom-plate tracks
 for key in [k for k in points if isinstance(k, tuple)]:

@@ -252,3 +252,56 @@ def test_case_files_come_from_their_generator(tmp_path):
     assert sorted(os.listdir(tmp_path)) == names
     for name in names:
         assert filecmp.cmp(tmp_path / name, os.path.join(CASES, name), shallow=False), name
+
+
+# ----------------------------------------------------------------------------------------------
+# Short records
+# ----------------------------------------------------------------------------------------------
+SHORT = 4096                             # 16 bins in band, the spectrum bench's record
+
+
+def short_tone(amplitude, snr_db, seed, harmonic_dbc=None):
+    """A coherent sine at bin 3 of a 4096-sample record, white noise snr_db below it in band,
+    and a third harmonic at harmonic_dbc."""
+    k = np.arange(SHORT)
+    x = amplitude * np.sin(2 * np.pi * 3 * k / SHORT + 0.3)
+    if harmonic_dbc is not None:
+        x = x + amplitude * 10 ** (harmonic_dbc / 20) * np.sin(2 * np.pi * 9 * k / SHORT)
+    return x + white_noise(amplitude, snr_db, SHORT, seed)
+
+
+def test_short_record_is_refused_by_default():
+    with pytest.raises(RecordError, match="truncated record: 4096 samples"):
+        sndr_of_samples(short_tone(0.5, 70.0, seed=1))
+
+
+@pytest.mark.parametrize("snr_db", [50.0, 70.0])
+def test_short_record_gives_its_snr(snr_db):
+    # 12 counted bins of noise scatter by about 1 dB, so the mean over seeds is judged. The tone's
+    # and DC's bins hold 4 of the band's 16 bins of white noise, which are not counted.
+    got = [sndr_of_samples(short_tone(0.5, snr_db, seed), short=True).sndr_db
+           for seed in range(20)]
+    assert np.mean(got) == pytest.approx(snr_db + 10 * np.log10(16 / 12), abs=0.5)
+    result = sndr_of_samples(short_tone(0.5, snr_db, seed=1), short=True)
+    assert result.tone_bin == 3
+    assert result.tone_dbfs == pytest.approx(-6.02, abs=0.05)
+
+
+def test_short_record_counts_a_harmonic():
+    result = sndr_of_samples(short_tone(0.5, 120.0, seed=2, harmonic_dbc=-60.0), short=True)
+    assert result.sndr_db == pytest.approx(60.0, abs=0.2)
+
+
+def test_short_record_still_refuses_fewer_bins():
+    with pytest.raises(RecordError, match="needs 4096"):
+        sndr_of_samples(short_tone(0.5, 70.0, seed=1)[:-1], short=True)
+
+
+def test_command_line_short_option(tmp_path):
+    path = tmp_path / "short.bits"
+    path.write_text("\n".join("1" if b > 0 else "0" for b in second_order_bits(
+        0.5 * np.sin(2 * np.pi * 3 * np.arange(SHORT) / SHORT))) + "\n")
+    assert run_cli(str(path)).returncode == 1
+    res = run_cli("--short", str(path))
+    assert res.returncode == 0, res.stderr
+    assert "tone_hz = 3750.000" in res.stdout.splitlines()

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------------------------
+# transfer.py          First integrator's per-clock transfer: schedule and table
+# ----------------------------------------------------------------------------------------------
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from .density import RecordError
+
+VREF     = 0.35
+A1       = 0.25                          # Cs1/Ci1 as drawn
+STATES   = (-0.16, 0.0, 0.16)            # X1 before the test clock, V
+
+
+# ---- runs ------------------------------------------------------------------------------------
+def preset(state, y):
+    """Decision and input of the clock that moves X1 from 0 to state: the decision that keeps
+    the input inside full scale."""
+    if state == 0.0:
+        return y, y * VREF
+    yp = -1 if state > 0 else 1
+    return yp, state / A1 + yp * VREF
+
+
+def deck_params(y, state):
+    """The transfer deck's parameter lines for one decision level and X1 state."""
+    yp, up = preset(state, y)
+    return {".param yq": f".param yq    = {y}",
+            ".param ypre": f".param ypre  = {yp}",
+            ".param upre": f".param upre  = {up:.5f}"}
+
+
+def levels(deck_text):
+    """The test levels that the deck's loop steps through."""
+    m = re.search(r"^\s*foreach\s+u\s+(.+)$", deck_text, re.M)
+    if not m:
+        raise RecordError("the transfer deck has no 'foreach u' loop")
+    return [float(v) for v in m.group(1).split()]
+
+
+# ---- reading the runs ------------------------------------------------------------------------
+@dataclass
+class Point:
+    u: float
+    y: int
+    state: float
+    x_before: float                      # X1 at the end of the clock before, about its auto-zero
+    step: float                          # x1's change from the end of one p2 to the next
+
+
+def points(log_text, y, state, expected):
+    """Points from a run's log: one line 'point u az3 end3 az4 end4' a test level."""
+    pts = []
+    for line in log_text.splitlines():
+        if line.startswith("point "):
+            fields = line.split()
+            if len(fields) != 6:
+                raise RecordError(f"unparsed line: {line!r}")
+            u, az3, end3, az4, end4 = (float(f) for f in fields[1:])
+            pts.append(Point(u=u, y=y, state=state, x_before=end3 - az3, step=end4 - end3))
+    got = [p.u for p in pts]
+    if len(got) != len(expected) or not np.allclose(got, expected):
+        raise RecordError(f"decision {y}, state {state}: levels {got}, expected {expected}")
+    return pts
+
+
+def bends(pts, a1=A1, span=None):
+    """Input-referred bend about each (decision, state) group's own straight line, V, over the
+    levels within +-span (all levels if None).
+
+    The step is converted to the input by the line's own slope, so a linear gain error is no
+    bend. Returns {(y, state): (u array, bend array, slope)}.
+    """
+    groups = {}
+    for p in pts:
+        if span is None or abs(p.u) <= span + 1e-9:
+            groups.setdefault((p.y, p.state), []).append(p)
+    out = {}
+    for key, g in groups.items():
+        if len(g) < 3:
+            raise RecordError(f"decision {key[0]}, state {key[1]}: {len(g)} points, need 3")
+        u = np.array([p.u for p in g])
+        step = np.array([p.step for p in g])
+        slope, offset = np.polyfit(u, step, 1)
+        if not 0.5 * a1 < slope < 1.5 * a1:
+            raise RecordError(f"decision {key[0]}, state {key[1]}: slope {slope:.4f} "
+                              f"is no integrator's (a1 = {a1})")
+        out[key] = (u, (step - (slope * u + offset)) / slope, slope)
+    return out
+
+
+def bend_parts(groups):
+    """The worst common and decision-dependent parts of the bend, V.
+
+    At each state the two decisions' bends split into (b1 + b0)/2, which acts on the input as
+    a static curve would, and (b1 - b0)/2, which the bitstream multiplies and the loop partly
+    shapes away.
+    """
+    common, differential = 0.0, 0.0
+    for (y, state), (u, b1, _) in groups.items():
+        if y != 1:
+            continue
+        if (-1, state) not in groups:
+            raise RecordError(f"state {state}: no points at the other decision")
+        u0, b0, _ = groups[(-1, state)]
+        if not np.allclose(u, u0):
+            raise RecordError(f"state {state}: the decisions' levels differ")
+        common = max(common, float(np.max(np.abs(b1 + b0))) / 2)
+        differential = max(differential, float(np.max(np.abs(b1 - b0))) / 2)
+    return common, differential

@@ -1,0 +1,199 @@
+# ----------------------------------------------------------------------------------------------
+# test_transfer.py     Tests of the transfer bench's reading and the model's table
+# ----------------------------------------------------------------------------------------------
+import os
+
+import numpy as np
+import pytest
+
+from bomaz import blocks, model, transfer
+from bomaz.density import RecordError
+from bomaz.sndr import coherent_bin, sndr
+
+LEVELS = [-0.35, -0.175, 0.0, 0.175, 0.35]
+
+
+def log_text(y, state, bend_v, levels=LEVELS, a1=0.25, x_before=0.01):
+    """A transfer run's log: X1 steps a1 (u - y Vref) plus a1 times bend_v(u)."""
+    lines = ["Circuit: Bomaz transfer", "Reference value :  1.0e-09"]
+    for u in levels:
+        step = a1 * (u - y * transfer.VREF + bend_v(u))
+        az, end3 = 0.49, 0.49 + x_before
+        lines.append(f"point {u} {az:.9f} {end3:.9f} {az:.9f} {end3 + step:.9f}")
+    return "\n".join(lines)
+
+
+def parabola(amplitude_v):
+    return lambda u: amplitude_v * (u / 0.35) ** 2
+
+
+# ---- reading ---------------------------------------------------------------------------------
+def test_deck_levels_are_read_from_its_loop():
+    deck = open(blocks.TRANSFER_DECK).read()
+    levels = transfer.levels(deck)
+    assert levels[0] == -0.35 and levels[-1] == 0.35
+    assert len(levels) >= 7 and 0.0 in levels
+    with pytest.raises(RecordError, match="foreach"):
+        transfer.levels("no loop here")
+
+
+def test_points_give_state_and_step():
+    pts = transfer.points(log_text(1, 0.0, parabola(0.0)), 1, 0.0, LEVELS)
+    assert [p.u for p in pts] == LEVELS
+    assert pts[0].x_before == pytest.approx(0.01)
+    assert pts[0].step == pytest.approx(0.25 * (-0.7), abs=1e-9)
+
+
+def test_missing_level_is_refused():
+    with pytest.raises(RecordError, match="expected"):
+        transfer.points(log_text(1, 0.0, parabola(0.0), levels=LEVELS[:-1]), 1, 0.0, LEVELS)
+
+
+def test_garbled_point_is_refused():
+    with pytest.raises(RecordError, match="unparsed"):
+        transfer.points("point 0.1 0.49 0.5\n", 1, 0.0, LEVELS)
+
+
+# ---- bend ------------------------------------------------------------------------------------
+@pytest.mark.parametrize("y", [1, -1])
+def test_straight_transfer_has_no_bend(y):
+    pts = transfer.points(log_text(y, 0.0, lambda u: 0.002 * u + 0.001), y, 0.0, LEVELS)
+    (_, bend, slope), = transfer.bends(pts).values()
+    assert np.max(np.abs(bend)) < 1e-9
+    assert slope == pytest.approx(0.25 * 1.002, rel=1e-6)
+
+
+def test_parabola_reads_its_bend_input_referred():
+    # a parabola of 0.4 mV at the ends less its best line: +0.2 mV at the ends, -0.2 mV at 0
+    pts = transfer.points(log_text(1, 0.0, parabola(0.4e-3)), 1, 0.0, LEVELS)
+    (u, bend, _), = transfer.bends(pts).values()
+    expected = 0.4e-3 * (u / 0.35) ** 2
+    expected -= np.polyval(np.polyfit(u, expected, 1), u)
+    assert bend == pytest.approx(expected, abs=1e-8)
+    assert bend[0] == pytest.approx(0.2e-3, rel=1e-6)
+    assert bend[2] == pytest.approx(-0.2e-3, rel=1e-6)
+
+
+def test_step_that_is_no_integrators_is_refused():
+    pts = transfer.points(log_text(1, 0.0, lambda u: -u, a1=0.25), 1, 0.0, LEVELS)
+    with pytest.raises(RecordError, match="slope"):
+        transfer.bends(pts)
+
+
+@pytest.mark.parametrize("state", [-0.16, 0.0, 0.16])
+@pytest.mark.parametrize("y", [1, -1])
+def test_preset_lands_on_its_state_inside_the_rails(state, y):
+    yp, up = transfer.preset(state, y)
+    assert 0.25 * (up - yp * transfer.VREF) == pytest.approx(state)
+    assert abs(up) <= 0.35
+
+
+# ---- the model's table -----------------------------------------------------------------------
+def capacitors():
+    return dict(cs1=0.5e-12, ci1=2e-12, cvg1=2.65e-12, c2a=0.2e-12, c2b=0.05e-12, ci2=0.4e-12,
+                cvg2=0.7e-12)
+
+
+def table_from(bend_v, inverter=None):
+    inverter = inverter or model.Inverter.ideal()
+    pts = []
+    for y in (1, -1):
+        for state in (-0.16, 0.0, 0.16):
+            text = log_text(y, state, bend_v, levels=list(np.linspace(-0.35, 0.35, 9)),
+                            x_before=state)
+            pts += transfer.points(text, y, state, list(np.linspace(-0.35, 0.35, 9)))
+    c = capacitors()
+    return model.transfer_from_points(pts, model.Integrator(inverter, c["ci1"], c["cvg1"]),
+                                      c["cs1"])
+
+
+def tone(n=2 ** 16):
+    k = coherent_bin(n, model.FS_HZ, 1e3)
+    return 0.175 * np.sin(2 * np.pi * k * np.arange(n) / n)
+
+
+def test_exact_table_gives_the_exact_loop_bit_for_bit():
+    plain = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                             **capacitors())
+    tabled = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                              transfer=table_from(lambda u: 0.0), **capacitors())
+    u = tone(4096)
+    assert np.array_equal(model.simulate(plain, u).bits, model.simulate(tabled, u).bits)
+
+
+def test_table_inverts_a_finite_gain_step():
+    # a point measured on an inverter of gain 100 gives back q = u - y Vref
+    gain = 100.0
+    vg = np.linspace(0.6 / gain, -0.6 / gain, 201)
+    inverter = model.Inverter(vg=vg, x=-gain * vg)
+    c = capacitors()
+    i1 = model.Integrator(inverter, c["ci1"], c["cvg1"])
+    xb, u, y = 0.1, 0.2, 1.0
+    rhs = c["ci1"] * xb - c["ci1"] * inverter.error(xb) + c["cs1"] * (u - 0.35 * y)
+    pt = transfer.Point(u=u, y=1, state=0.1, x_before=xb, step=i1.step(rhs) - xb)
+    table = model.transfer_from_points([pt, transfer.Point(u=-u, y=1, state=0.1, x_before=xb,
+                                                           step=0.0),
+                                        transfer.Point(u=u, y=-1, state=0.1, x_before=xb,
+                                                       step=0.0),
+                                        transfer.Point(u=-u, y=-1, state=0.1, x_before=xb,
+                                                       step=0.0)], i1, c["cs1"])
+    assert table.input(u, 1.0, xb) == pytest.approx(u - 0.35, abs=1e-9)
+
+
+def test_bend_costs_sndr_in_order():
+    results = []
+    for amplitude in (0.0, 0.1e-3, 0.5e-3):
+        # bends of opposite sign at the two decisions, as measured at slow
+        p = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                             transfer=table_from(parabola(amplitude)), **capacitors())
+        results.append(sndr(model.simulate(p, tone()).bits).sndr_db)
+    assert results[0] > results[1] > results[2]
+    assert results[2] < results[0] - 3
+
+
+def test_table_without_a_decision_is_refused():
+    with pytest.raises(model.ModelError, match="decision"):
+        model.Transfer(levels=np.array([0.0, 1.0]), states={1.0: np.array([0.0])},
+                       table={1.0: np.array([[0.0, 1.0]])})
+
+
+def test_transfer_runs_have_one_folder_each(tmp_path):
+    folders = [f for f, _, _ in blocks.transfer_runs(str(tmp_path))]
+    assert len(set(folders)) == len(folders) == 2 * len(transfer.STATES)
+    assert all(os.path.dirname(f) == str(tmp_path) for f in folders)
+
+
+def both_decisions(bend_of_y):
+    pts = []
+    for y in (1, -1):
+        pts += transfer.points(log_text(y, 0.0, lambda u: bend_of_y(u, y)), y, 0.0, LEVELS)
+    return transfer.bends(pts)
+
+
+def test_same_bend_at_both_decisions_is_common():
+    common, differential = transfer.bend_parts(both_decisions(lambda u, y: 0.4e-3 * (u / 0.35) ** 2))
+    assert common == pytest.approx(0.2e-3, rel=1e-6)
+    assert differential == pytest.approx(0.0, abs=1e-9)
+
+
+def test_opposite_bends_are_decision_dependent():
+    common, differential = transfer.bend_parts(
+        both_decisions(lambda u, y: y * 0.4e-3 * (u / 0.35) ** 2))
+    assert common == pytest.approx(0.0, abs=1e-9)
+    assert differential == pytest.approx(0.2e-3, rel=1e-6)
+
+
+def test_bend_over_the_tones_levels_only():
+    # a kink beyond +-0.175 V is no bend over the tone's levels
+    groups = transfer.bends(
+        transfer.points(log_text(1, 0.0, lambda u: 1e-3 * max(abs(u) - 0.2, 0.0)), 1, 0.0,
+                        LEVELS), span=0.175)
+    (u, bend, _), = groups.values()
+    assert list(u) == [-0.175, 0.0, 0.175]
+    assert np.max(np.abs(bend)) < 1e-9
+
+
+def test_one_decision_alone_is_refused():
+    groups = transfer.bends(transfer.points(log_text(1, 0.0, lambda u: 0.0), 1, 0.0, LEVELS))
+    with pytest.raises(RecordError, match="other decision"):
+        transfer.bend_parts(groups)
