@@ -39,13 +39,17 @@ def main():
         print(f"table q={'1' if y > 0 else '0'} X1={x:+.4f} V slope={slope:.5f}: {cells}")
     print("table u (V): " + " ".join(f"{v:+.4f}" for v in sorted({p.u for p in pts})))
 
-    # the rows: over the -6 dBFS tone's levels; the whole range is printed
+    # The row: the worst bend over the tone's levels at the states each decision reaches. Its
+    # parts common to both decisions and changing sign with them are printed at every state.
     try:
-        common, differential = transfer.bend_parts(transfer.bends(pts, span=TONE_V))
+        tone = transfer.bends(pts, span=TONE_V)
+        worst = transfer.worst_bend(tone)
+        common, differential = transfer.bend_parts(tone)
         common_full, differential_full = transfer.bend_parts(groups)
     except RecordError as err:
         print(f"ERROR: transfer bench: {err}", file=sys.stderr)
         return 1
+    print(f"bend_mv = {1e3 * worst:.4f}")
     print(f"bend_common_mv = {1e3 * common:.4f}")
     print(f"bend_diff_mv = {1e3 * differential:.4f}")
     print(f"bend_common_full_mv = {1e3 * common_full:.4f}")

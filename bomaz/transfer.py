@@ -109,3 +109,20 @@ def bend_parts(groups):
         common = max(common, float(np.max(np.abs(b1 + b0))) / 2)
         differential = max(differential, float(np.max(np.abs(b1 - b0))) / 2)
     return common, differential
+
+
+def reached(groups):
+    """The groups the loop reaches: a decision of +1 from X1 at or above 0, -1 from at or below.
+
+    From the other side the test clock would carry X1 past 0.25 V, outside the range that the
+    loop keeps it in, and its inverter out of its linear range.
+    """
+    return {key: g for key, g in groups.items() if key[0] * key[1] >= 0}
+
+
+def worst_bend(groups):
+    """The largest input-referred bend of the groups the loop reaches, V."""
+    chosen = reached(groups)
+    if not any(y > 0 for y, _ in chosen) or not any(y < 0 for y, _ in chosen):
+        raise RecordError("the points do not hold both decisions at the states they reach")
+    return max(float(np.max(np.abs(b))) for _, b, _ in chosen.values())

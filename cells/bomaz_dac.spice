@@ -14,9 +14,10 @@ XG4   g1nb  g1n   vddd  vss               bomaz_inv   wn=0.15u wp=0.3u
 
 * d1 switches
 * vrefp sits near the top rail, where only the PMOS half conducts well, vrefn near vss, so each
-* TG's other half is minimum. 0.5 pF to 0.1 mV in 22-25 ns at slow.
-XS1P  vrefp d1    g1p   g1pb vddd vss     bomaz_tg    wn=0.15u wp=1u
-XS1N  vrefn d1    g1n   g1nb vddd vss     bomaz_tg    wn=0.5u  wp=0.15u
+* TG's other half is small. Three times the 0.5 pF settling width: d1 drives Cs1 into int1's
+* summing node, and at slow a slower d1 left int1's p2 step bent with the input.
+XS1P  vrefp d1    g1p   g1pb vddd vss     bomaz_tg    wn=0.45u wp=3u
+XS1N  vrefn d1    g1n   g1nb vddd vss     bomaz_tg    wn=1.5u  wp=0.45u
 
 * d2 bit latch
 * Transparent in p2 and held through p1, so a decision at the end of p1 cannot move C2b.

@@ -197,3 +197,29 @@ def test_one_decision_alone_is_refused():
     groups = transfer.bends(transfer.points(log_text(1, 0.0, lambda u: 0.0), 1, 0.0, LEVELS))
     with pytest.raises(RecordError, match="other decision"):
         transfer.bend_parts(groups)
+
+
+def groups_at_three_states(bend_of_state):
+    pts = []
+    for y in (1, -1):
+        for state in (-0.16, 0.0, 0.16):
+            pts += transfer.points(log_text(y, state, lambda u: bend_of_state(u, y, state)), y,
+                                   state, LEVELS)
+    return transfer.bends(pts)
+
+
+def test_worst_bend_leaves_out_the_states_a_decision_never_reaches():
+    # a large bend where +1 meets X1 = -0.16 (the step would leave the range) is not counted
+    def bend(u, y, state):
+        big = 5e-3 if y * state < 0 else 0.0
+        return (big + 0.1e-3) * (u / 0.35) ** 2
+    groups = groups_at_three_states(bend)
+    assert set(transfer.reached(groups)) == {(1, 0.0), (1, 0.16), (-1, 0.0), (-1, -0.16)}
+    assert transfer.worst_bend(groups) == pytest.approx(0.05e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [(1, 0.16), (-1, -0.16), (1, 0.0)])
+def test_worst_bend_finds_the_largest_in_any_reached_group(where):
+    def bend(u, y, state):
+        return (0.4e-3 if (y, state) == where else 0.1e-3) * (u / 0.35) ** 2
+    assert transfer.worst_bend(groups_at_three_states(bend)) == pytest.approx(0.2e-3, rel=1e-6)

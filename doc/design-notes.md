@@ -24,10 +24,16 @@ plan. Figures name the bench and corner that gave them (`signoff sim signoff/bom
 - **Extra ports vgi on both integrators.** Each inverter's gate is its own port, tied to vg in
   bomaz_top, so that the phase-margin bench can break the loop at the gate (a high impedance)
   without a probe inside a cell.
-- **A 0.5 pF load on x1 (in int1).** The p1 (auto-zero) loop has beta = 1 through the auto-zero
-  switch; with only C2a on x1 its unity gain would sit above the switch's Ron*C pole at vg. The
-  capacitor slows that loop (architecture, section 5: slow the loops rather than widen the
-  summing-node switches).
+- **A 0.5 pF load on x1 (in int1), switched in for the auto-zero phase only.** The p1
+  (auto-zero) loop has beta = 1 through the auto-zero switch; with only C2a on x1 its unity gain
+  would sit above the switch's Ron*C pole at vg. The capacitor slows that loop (architecture,
+  section 5: slow the loops rather than widen the summing-node switches). In p2 it was 0.5 pF of
+  the integrating loop's 1.3 pF and cost int1 its settling at slow (section 6), so an 8 um switch
+  on p1e connects it to x1 only while int1 auto-zeros; its plate floats at the trip point
+  through p2.
+- **int1's cascodes at 20 times its inputs' width (36 and 72 um).** The plan gives the cascodes
+  no size. At 12 and 24 um the NMOS cascode starved the input device while x1 slewed down in p2
+  at slow (its source fell to 80 mV), and the settling error bent with the step (section 6).
 - **Ci1 as eight units, Cs1 as two, the x1 load as two (0.25 pF each).** Every unit is its own
   instance, so each draws its own mismatch and the drawn array matches the schematic unit for
   unit. a1 = 2/8 exactly.
