@@ -23,14 +23,8 @@ POINTS   = [("p025", 0.25, "density_gap"), ("m050", -0.5, "density_gap_m050")]
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    vddd = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
-    if not (run_dir and header and netlist and temp and vddd):
-        print("ERROR: SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP and _VDDD must be set", file=sys.stderr)
-        return 2
+    run_dir, header, netlist, temp, vddd = spice.bench_environment(
+        "DIR", "HEADER", "NETLIST", "TEMP", "VDDD")
     # Below the whole-macro transients' priority: they set the sign-off's time.
     os.nice(10)
 

@@ -43,14 +43,7 @@ def harmonic_power(result, f0):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if not (run_dir and header and netlist and temp):
-        print("ERROR: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set",
-              file=sys.stderr)
-        return 2
+    run_dir, header, netlist, temp = spice.bench_environment("DIR", "HEADER", "NETLIST", "TEMP")
     # Below the whole-macro transients' priority: they set the sign-off's time.
     os.nice(10)
 

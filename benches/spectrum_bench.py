@@ -40,14 +40,8 @@ def harmonics_dbc(result, orders=(2, 3)):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    vddd = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
-    if not (run_dir and header and netlist and temp and vddd):
-        print("ERROR: SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP and _VDDD must be set", file=sys.stderr)
-        return 2
+    run_dir, header, netlist, temp, vddd = spice.bench_environment(
+        "DIR", "HEADER", "NETLIST", "TEMP", "VDDD")
 
     # the analog core's deck with a sine in place of the DC input, and the record cut to bs
     tdv = "{(rstc + 8)*tclk + 1n}"

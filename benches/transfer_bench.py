@@ -16,12 +16,7 @@ TONE_V = 0.175                           # the SNDR tone's amplitude, -6 dBFS
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (run_dir and header and netlist):
-        print("ERROR: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 2
+    run_dir, header, netlist = spice.bench_environment("DIR", "HEADER", "NETLIST")
     os.nice(10)
 
     try:

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -13,6 +14,23 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 class SpiceError(RuntimeError):
     """A simulation that failed, or printed less than was asked of it."""
+
+
+def bench_environment(*names):
+    """The sign-off's variables that a command bench runs with (DIR, HEADER, NETLIST, TEMP,
+    VDDD), in order; VDDD falls back to VDD. A bench without them exits with status 2."""
+    values, missing = [], []
+    for name in names:
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value and name == "VDDD":
+            value = os.environ.get("SIGNOFF_VDD")
+        if not value:
+            missing.append(f"SIGNOFF_{name}")
+        values.append(value)
+    if missing:
+        print(f"ERROR: {', '.join(missing)} must be set", file=sys.stderr)
+        sys.exit(2)
+    return values
 
 
 def corner_deck(deck, header, netlist, title=None, replace=None):

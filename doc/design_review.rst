@@ -9,7 +9,8 @@ Bomaz design review: findings and tests
 1. Findings
 ===========
 
-Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut.
+Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut,
+and R15 to R20 from the review of the built specification and of the plan beyond it.
 The table below gives each failing case with its severity, the fix (or the reason for none), the
 test or run that covers it, and the result now. Figures are from the run named in the README's
 results table unless a cell names another (`.ci/run` on a clean clone at commit fbc4ac7, int1 extracted). tt, slow and fast are the locked corners.
@@ -125,10 +126,54 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - offset (30 samples, every corner, extracted int1)
      - Offset row from the new bench: met at every corner, extracted int1, 30 samples (R5's figures)
 
+   * - R15
+     - Phase margins read above what a single-stage loop reaches without lead
+     - major
+     - Open: a known-answer case for the pm bench's loop-gain arithmetic and the closed-loop
+       step's overshoot beside each margin come with the drawing of int2, the comparator and
+       the bias
+     - not yet
+     - Open (signoff/pending lists the cells of that step)
+   * - R16
+     - The model misses int1's dynamic transfer; the transistors fall short of it at slow
+     - critical
+     - int1 mended for p2's settling at slow: cascodes three times wider, x1's load switched in
+       for the auto-zero phase only, the DAC's d1 switches three times wider. The model takes
+       int1's measured per-clock transfer at both decisions over u and X1
+     - transfer (project row int1_bend, every corner); model and agreement with the table;
+       `make spectrum` (outside CI)
+     - TRANSFER_RESULT
+   * - R17
+     - The linear range misses at the hot low-supply crossings
+     - major
+     - Open: the model and agreement benches join `make crossings`
+     - make crossings
+     - Open: the crossing rows stand in signoff/pending with the figures of commit 17883f3
+   * - R18
+     - The decimation filter would strobe start-up words and wrap at overload
+     - major
+     - Open: 22-bit CIC registers, every register cleared while dv is low, the strobe after
+       the whole span
+     - the dec bench, when the filter is built
+     - Open: the filter is not built (signoff/pending)
+   * - R19
+     - The second channel's single-ended mode reads a full-scale offset
+     - major
+     - Open: each channel its own enable, reset and valid; bs1 alone in single-ended mode
+     - the dec bench with channel two off, then enabled
+     - Open: the second channel is not built (signoff/pending)
+   * - R20
+     - CI time is over its aim, and drawing more leaves lengthens it
+     - major
+     - Open: the sequencer's RTL through d_cosim in the modulator bench comes with the drawing
+       of the next leaves. The transfer runs of this step lengthen CI further
+     - `.ci/run` time in the README
+     - CI_TIME
+
 2. Changes since the review
 ===========================
 
-Three changes to the plan were made in this step of work. None has had a separate review yet;
+The changes to the plan below were made after its reviews. None has had a separate review yet;
 each is listed here for the next one.
 
 .. list-table::
@@ -150,3 +195,12 @@ each is listed here for the next one.
      - With the pin's branch open in pd (R12), an ideal source drove the node to the
        shunt's limit and stopped the modulator's transient at fs, 1.08 V, 85 C
      - modulator and powerdown at every corner; modulator at the crossings
+   * - int1's x1 load (0.5 pF) is switched in for the auto-zero phase only, by an 8 um
+       switch on p1e; int1's cascodes are 20 times its inputs' width
+     - In p2 the load was 0.5 pF of the integrating loop's 1.3 pF and the narrow cascodes
+       starved the input device while x1 slewed, so p2's step fell short and bent at slow
+       (R16)
+     - transfer at three corners; pm (int1's margins in both phases); offset and linearity
+   * - The DAC's d1 switches are three times wider
+     - d1 drives Cs1 into int1's summing node in p2; a slower d1 added to int1's bend at slow
+     - transfer at three corners

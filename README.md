@@ -128,13 +128,16 @@ outside CI, and every failure met. The design-review table is doc/design_review.
                     # configuration in signoff/
     make layout     # build/layout/bomaz_int1.gds
     make crossings  # the short benches at five crossing corners, outside CI
+    make spectrum   # the analog core for 4096 clocks of a -6 dBFS tone at tt, slow and fast,
+                    # beside the model on the same record, outside CI (hours a corner)
     make seq-bench  # the sequencer's logic bench (Icarus, Verilator, reset test)
     make seq-flow   # the sequencer through the stock OpenROAD flow, and its slack
     make area       # the area table of the datasheet
     make datasheet-plots   # the model's spectrum and SNDR sweep, from a sign-off run
 
 A captured bitstream (one bit a line, 0/1 or -1/+1, at 5.12 MHz) gives its SNDR with
-`python3 -m bomaz.sndr FILE`.
+`python3 -m bomaz.sndr FILE`; `--short` takes a record of 4096 bits with a coherent tone two bins
+clear of DC (the spectrum bench's record), which the default refuses.
 
 `make test` ends with the sign-off's verdicts. **Only a last line of SIGNOFF PASS is signed
 off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pending`).
@@ -169,12 +172,13 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top level `bomaz_top` |
-| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, pm, gain, agreement), the model's block deck, the model and agreement command benches, the modulator's post script and plots |
+| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, transfer, pm, gain, agreement), the model's block deck, the benches' reference source, the transfer, model, agreement and spectrum command benches, the modulator's post script and plots |
 | `layout/` | the first integrator's klayout.db script and its picture |
-| `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the behavioural model and its parameters from block runs, reading a bench record into clocked bits |
+| `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the behavioural model and its parameters from block runs, int1's per-clock transfer (schedule, bend, the model's table), reading a bench record into clocked bits |
 | `rtl/` | the wake-up sequencer and its self-checking testbench |
 | `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed); the logic bench and the OpenROAD flow script with its design files |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `crossings/` | the crossing corners' configuration, run by `make crossings` |
+| `spectrum/` | the transistor spectrum's configuration, run by `make spectrum` |
 | `tests/` | pytest; `tests/cases/` the SNDR script's inputs with their generator; `tests/faults/` the planted faults' patches |
 | `doc/` | datasheet, design notes, the design-review table, plots and their scripts, the area estimate |

@@ -321,6 +321,38 @@ extracted cell. The model (the next step of work) must carry it.
     pending row"): a missed stretch row is printed and fails nothing. Fix: the rows left the
     pending list; the README and the datasheet give both misses.
 
+### 4.8 int1's per-clock transfer and the spectrum (review finding R16)
+
+53. **The transfer bench's first schedule read 13.6 mV of bend at slow.** It ran every test
+    level in one transient, with one reset clock before each preset. int1's 1 um reset switch
+    clears Ci1's 2 pF with a time constant of about 340 ns at slow, so X1 before each test
+    clock kept up to 56 mV of the last level's state, and int1's leak read as bend. Fix: one
+    transient a test level, each from the operating point with Ci1 cleared (`alterparam` and
+    `reset` in the deck's loop), so the state before the test clock is the same at every level.
+54. **x1 before the test clock moved with the test level by up to 35 uV.** vin steps in the p2
+    before the test clock and reaches cs through the open sampling switch. This is a bench
+    artefact (a real input moves 0.2 mV a clock), so the step is taken from the end of that p2
+    to the end of the test clock's, after the feedthrough has settled into Ci1.
+55. **int1's p2 step fell short by up to 12 mV of X1 at slow, and bent with the step.** Cause
+    (section 6): at p2's start Cs1's plate steps by up to 0.7 V, vg jumps 0.26 V and x1 first
+    follows it up through Ci1; the 12 um NMOS cascode on vbn then starves the input device (its
+    source fell to 77 mV) and x1 slews down at 5 to 8 mV/ns. Fix, in three steps: cascodes three
+    times wider (36 and 72 um) with the inputs 3 % wider; x1's 0.5 pF load switched in for the
+    auto-zero phase only; the DAC's d1 switches three times wider.
+56. **The first mend drew 14.96 uW at tt**, over int1's 14 uW share (project row int1_power):
+    the inputs had been widened by 17 % with the cascodes tripled, and the wider cascodes alone
+    raise the trip-point current by about 11 % (the input device sees more drain voltage).
+    Fix: inputs 1.55/6.2 um, 13.35 uW at tt (gain bench, development run).
+57. **With the cascodes mended, vg was still 2.2 mV from its trip point when p2 ended** at
+    slow, closing with an 18 ns time constant, so the step still fell 1 to 2.6 mV short and
+    bent by 1.24 mV. Cause: the 0.5 pF on x1 that slows the auto-zero loop (R3) is also 0.5 pF
+    of the integrating loop's 1.3 pF. Fix: an 8 um switch on p1e connects it to x1 only while
+    int1 auto-zeros (the auto-zero margin went from 93.6 to 90.8 deg at slow, pm bench,
+    development run).
+58. **The spectrum runs took 3.3 s a clock**, not the 2 s expected, while the model's block
+    runs of three corners shared the cores. At that rate a 4096-clock record takes close to
+    four hours; the slow corner's run was given the priority (section 6).
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
@@ -343,3 +375,91 @@ over the three corners. Two slips in int1 were tried first and not kept, because
 moved (model bench on fast-corner netlists edited by hand): its N cascodes at 0.5 um gave
 72.88 dB against 72.93 dB, and both cascodes at 0.13 um 71.30 dB. The loop's second-order shaping
 tolerates int1's gain falling from 34 dB well below 30 dB.
+
+## 6. int1's per-clock transfer (review finding R16)
+
+### 6.1 The transfer bench
+
+The transfer bench (`transfer`) runs int1 with its real vin switch, the DAC, the clock generator
+and the bias, and int2's C2a and C2b as loads, for five clocks from the operating point: two of
+reset, a preset clock that moves X1 to -0.16, 0 or +0.16 V, one clock at u = y with the decision
+held, and the test clock at one of seven input levels from -0.35 to +0.35 V. Each level is its
+own transient from the operating point, so X1 before the test clock is the same at every level.
+x1's step over the test clock, less its straight line over the levels and divided by the line's
+slope, is the bend, input-referred. The row takes the worst bend over the -6 dBFS tone's levels
+(-0.175 to +0.175 V) at the states that each decision reaches in the loop: +1 from X1 at or
+above 0, -1 from X1 at or below 0. From the other side the test clock would carry X1 to 0.3 V,
+past the range the loop keeps it in, where the inverter leaves its linear range. Both parts are
+printed as well: the bend common to the two decisions and the part that changes sign with them.
+
+The limit, 0.017 mV, is where the model with an ideal loop and a parabolic bend, the same at both
+decisions, puts the harmonics at -80 dBc at -6 dBFS; a bend that changes sign with the decision
+reaches -80 dBc only at about 0.07 mV, because the loop shapes most of it away.
+
+The deck runs at reltol 1e-6 and vntol 1e-8. The model's own copy of the deck (model, agreement
+and spectrum benches) runs at reltol 1e-5 and vntol 1e-7 in about half the time. On the same
+netlist at slow (int1 with the wider cascodes, development runs) the two gave a worst bend of
+1.2414 and 1.2334 mV and parts of 0.7513 / 0.8713 and 0.746 / 0.8644 mV: the bend moves by less
+than 8 uV between them. A tighter run still (reltol 1e-7) stopped short of its end and gave no
+figure.
+
+### 6.2 Cause
+
+Each trial below changes one thing in a copy of the extracted netlist at slow (widths edited in
+place, junction areas left as drawn) and runs the test clock from X1 = 0 at reltol 1e-5. The
+table gives X1's error after the test clock, the step less a1 (u - y Vref), in mV, with q = 1.
+
+| Trial | u = -0.35 | -0.175 | 0 | +0.175 V |
+|---|---|---|---|---|
+| First cut, as drawn | +11.77 | +6.02 | +2.71 | +0.82 |
+| vin switch ten times wider (160 um halves) | +15.33 | +7.88 | +3.35 | |
+| DAC's d1 switches ten times wider | +9.59 | +4.69 | +1.93 | +0.46 |
+| p2 65 % of the period (clk's duty cycle 35 %) | +3.57 | +1.55 | +0.72 | |
+| p2 35 % of the period | +52.7 | +29.7 | +15.0 | |
+| Clock period doubled | -2.06 | -1.66 | -1.22 | -0.75 |
+| Inverter twice as wide (all four devices) | -1.80 | -1.49 | -1.11 | -0.70 |
+| No load on x1 | -0.15 | -0.68 | -0.77 | -0.59 |
+| Cascodes twice as wide | +3.31 | +1.45 | +0.45 | |
+| Cascodes three times as wide | +2.61 | +1.27 | | |
+| Cascodes four times as wide | +4.17 | +2.51 | +1.49 | |
+| Inputs 15 % and cascodes three times wider | +0.36 | -0.13 | | |
+| Inputs 20 % and cascodes three times wider | -0.10 | -0.41 | -0.48 | |
+
+The vin switch, whose halves both sit near threshold at mid-rail at slow, is not the cause: ten
+times its width made the error larger (its junctions load cs). The d1 switch's share is small.
+The error follows p2's length, and with the clock slowed to half it is a straight line (the
+finite gain), so it is int1's own settling in p2, and it is large-signal: at p2's start Cs1's
+plate steps by up to 0.7 V, vg jumps by 0.26 V and x1 first follows it up through Ci1, then the
+12 um NMOS cascode on vbn limits the pull-down while its source falls to 77 mV, and x1 slews at
+5 to 8 mV/ns (waveforms of the first cut at u = -0.35). A larger step slews longer, so the error
+grows faster than the step: the bend. Blank cells are levels that a trial did not reach before
+it was stopped.
+
+### 6.3 Attempts at the bend row
+
+The three attempts after the first cut, each measured with the transfer bench at slow on the
+drawn and extracted int1:
+
+| Step | Worst bend at slow (row 0.017 mV) | Run |
+|---|---|---|
+| First cut | 2.05 mV | development run, reltol 1e-6 |
+| 1. Cascodes 36 / 72 um, inputs 1.55 / 6.2 um | 1.24 mV | development run |
+| 2. x1's load switched in for the auto-zero phase only | 0.046 mV | development run at commit cf989e5 |
+| 3. DAC's d1 switches three times wider | see the README's results table | `.ci/run` |
+
+A trial of the third step on the second's netlist halved the remaining bend at X1 = 0.
+
+### 6.4 The model carries the transfer
+
+The model now takes int1's measured transfer in place of an exact Cs1 (u - y Vref) and of the
+drift that the linearity bench gave it: for each decision and each of the three states, the
+input q(u) that moves the model's own integrator, with its static curve, from the measured
+state to the measured end of the test clock. Between the grid's points q is interpolated in u
+and X1. Its distortion term therefore holds the bend.
+
+### 6.5 The benches' reference
+
+The long slow run of the review stopped at clock 3206 with 'timestep too small' on gref, the
+benches' PMOS mirror node, fed by an ideal 1 uA and nothing else. gref now carries 1 pF to the
+mirror's own supply, in one subcircuit (benches/reference.spice) that the modulator, agreement
+and spectrum benches share.
