@@ -4,6 +4,10 @@ Bomaz gain: both inverters' gain, linear range, current and gm
 * ------------------------------------------------------------------------------------------
 * The linear range comes from a 10 uV sweep: a 0.5 mV step holds only a few points across the
 * whole swing at 50 dB.
+* rshunt 10 GOhm: with every switch open, int1's x1-load plate floats, and at the sign-off's
+* 1 TOhm about a hundred of the sweeps' points failed their operating point (20 minutes a
+* corner). 10 GOhm moved a0 by 0.01 dB and the linear range by 0.1 mV at tt.
+.option rshunt=1e10
 .include ../cells/bomaz_int1.spice
 .include ../cells/bomaz_int2.spice
 .include ../cells/bomaz_bias.spice

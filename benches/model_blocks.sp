@@ -2,8 +2,9 @@ Bomaz model blocks: transfer curves, capacitors and noise of both integrators
 * ------------------------------------------------------------------------------------------
 * model_blocks.sp   Integrators' curves, capacitors and noise for the model
 * ------------------------------------------------------------------------------------------
-* .noise fails under KLU, so this deck runs on Sparse.
-.option sparse
+* .noise fails under KLU, so this deck runs on Sparse. rshunt 10 GOhm, as in the gain deck:
+* int1's x1-load plate floats with its switches open.
+.option sparse rshunt=1e10
 .include ../cells/bomaz_int1.spice
 .include ../cells/bomaz_int2.spice
 .include ../cells/bomaz_bias.spice
@@ -29,15 +30,23 @@ Vxh2   xh2    0      0.5
 Vch2   ch2    0      {vdd/2}
 Vih2   ih2    0      0.5
 
+* int1 in its auto-zero phase: output and summing node one node, held, x1's load switched in.
+* The inverter's gate is held apart: tied in, its transconductance's lag at the cascode pole
+* reads as -0.45 pF.
+Vxz1   xz1    0      0.5
+Vgz1   gz1    0      0.5
+
 * phases p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 *   open loop   all off
 *   held int1   p2 on (Ci1 to x1)
 *   held int2   p1 on (Ci2 to x2)
+*   int1 in auto-zero   p1 and p1e on
 Xb     vdda   0      ibias  pd     vbn    vbp    vtrip  bomaz_bias
 XA1    vdda 0 cm  cm  xa1 g1  g1  vbn vbp lo hi lo hi lo hi lo hi lo hi  bomaz_int1
 XA2    vdda 0 cm  cm  xa2 g2  g2  vbn vbp lo hi lo hi lo hi lo hi lo hi  bomaz_int2
 XH1    vdda 0 cm  ch1 xh1 gh1 gh1 vbn vbp lo hi lo hi hi lo lo hi lo hi  bomaz_int1
 XH2    vdda 0 ih2 ch2 xh2 gh2 gh2 vbn vbp hi lo lo hi lo hi lo hi lo hi  bomaz_int2
+XZ1    vdda 0 cm  cm  xz1 xz1 gz1 vbn vbp hi lo hi lo lo hi lo hi lo hi  bomaz_int1
 
 * int1's load in its own phases: int2's C2a, to a virtual ground in p1, to x2 in p2
 Cl2a   xa1    0      0.2p
@@ -122,6 +131,11 @@ ac lin 1 1e5 1e5
 let cval = -imag(i(Vgh1))/6.2831853e5
 echo "cvg1_f = $&cval"
 alter Vgh1 ac = 0
+alter Vxz1 ac = 1
+ac lin 1 1e5 1e5
+let cval = -imag(i(Vxz1))/6.2831853e5
+echo "caz1_f = $&cval"
+alter Vxz1 ac = 0
 alter Vch2 ac = 1
 ac lin 1 1e5 1e5
 let cval = imag(i(Vgh2))/6.2831853e5

@@ -20,8 +20,9 @@ Bomaz transfer: first integrator's charge a clock, one clock at a time
 .param upre  = 0.35
 .param utest = 0
 
-* Tight tolerances: a bend of 0.05 mV input-referred is 12 uV of x1 at a1 = 0.25.
-.options reltol=1e-6 vntol=1e-8
+* Tight tolerances: a bend of 0.05 mV input-referred is 12 uV of x1 at a1 = 0.25. A tenth of
+* these moved the bend by under 8 uV at slow, and took twice the time.
+.options reltol=1e-5 vntol=1e-7
 
 * supplies and bias
 Vdda  vdda    0       {vdd}

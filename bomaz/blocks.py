@@ -15,25 +15,28 @@ LINEARITY_DECK = os.path.join(ROOT, "benches", "linearity.sp")
 TRANSFER_DECK = os.path.join(ROOT, "benches", "transfer.sp")
 
 BLOCK_FIGURES = ["vtrip_v", "vm1_v", "vm2_v", "gm1_s", "gm2_s", "cs1_f", "ci1_f", "cx1_f",
-                 "cvg1_f", "c2a_f", "c2b_f", "ci2_f", "cx2_f", "cvg2_f"]
+                 "cvg1_f", "caz1_f", "c2a_f", "c2b_f", "ci2_f", "cx2_f", "cvg2_f"]
 LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]
 LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 
-# The model's transfer table is read at a tenth of the transfer bench's precision, in about half
-# its time: the two tables differ by about 10 uV of X1 at slow.
-MODEL_TRANSFER_OPTIONS = ".options reltol=1e-5 vntol=1e-7"
 
-
-def block_jobs(run_dir, header, netlist):
+def block_jobs(run_dir, header, netlist, levels=None):
     """The decks that give the model its parameters, as jobs for spice.run_all: the blocks,
-    the linearity and the transfer runs."""
+    the linearity and the transfer runs (at levels, V about vcm, or at the deck's own)."""
     return [
         (spice.corner_deck(BLOCKS_DECK, header, netlist), os.path.join(run_dir, "blocks"),
          "blocks", BLOCK_FIGURES),
         (spice.corner_deck(LINEARITY_DECK, header, netlist), os.path.join(run_dir, "linearity"),
          "linearity", LINEARITY_FIGURES),
-    ] + transfer_jobs(run_dir, header, netlist, {".options": MODEL_TRANSFER_OPTIONS})
+    ] + transfer_jobs(run_dir, header, netlist, model_transfer_lines(levels))
+
+
+def model_transfer_lines(levels=None):
+    """The transfer deck's lines that the model's own runs replace: its levels, if given."""
+    if levels is None:
+        return {}
+    return {"foreach u": "foreach u " + " ".join(f"{u:g}" for u in sorted(levels))}
 
 
 def transfer_runs(run_dir):
@@ -49,9 +52,12 @@ def transfer_jobs(run_dir, header, netlist, replace=None):
              folder, "transfer", []) for folder, y, s in transfer_runs(run_dir)]
 
 
-def transfer_points(run_dir):
-    """Every test clock's point from the finished transfer runs."""
-    expected = transfer.levels(open(TRANSFER_DECK).read())
+def transfer_points(run_dir, levels=None):
+    """Every test clock's point from the finished transfer runs (at levels, or the deck's)."""
+    if levels is None:
+        expected = transfer.levels(open(TRANSFER_DECK).read())
+    else:
+        expected = sorted(float(f"{u:g}") for u in levels)
     pts = []
     for folder, y, s in transfer_runs(run_dir):
         with open(os.path.join(folder, "transfer.log")) as f:
@@ -78,9 +84,9 @@ def white_density(path, f_hz=NOISE_HZ):
     return float(np.exp(np.interp(np.log(f_hz), np.log(f), np.log(v)))) ** 2
 
 
-def parameters(run_dir, results, temp_c):
+def parameters(run_dir, results, temp_c, levels=None):
     """Parameters from the figures and files of the block runs (results: block_jobs' figures,
-    in order)."""
+    in order; levels as given to block_jobs)."""
     b, linearity = results[0], results[1]
     bdir = os.path.join(run_dir, "blocks")
     int1 = read_curve(os.path.join(bdir, "curve1"), b["vm1_v"])
@@ -95,14 +101,15 @@ def parameters(run_dir, results, temp_c):
     load2 = b["cx2_f"] - ci2
 
     # inverters' sampled noise, a phase each (estimate)
-    # int1  auto-zero  x1 carries its load, C2a, and vg's capacitors but Ci1 (floating)
+    # int1  auto-zero  x1 and vg one node: its capacitors (x1's switched load among them, the
+    #                  inverter's own gate aside), C2a
     #       integrate  beta = Ci1/Cvg1; x1 carries its load, C2a and Ci1 (1 - beta)
     # int2  auto-zero  x2 carries its load and vg2's capacitors but Ci2
     #       integrate  beta = Ci2/Cvg2; x2 carries its load and Ci2 (1 - beta)
     s1 = white_density(os.path.join(bdir, "noise1"))
     s2 = white_density(os.path.join(bdir, "noise2"))
     beta1, beta2 = ci1 / cvg1, ci2 / cvg2
-    az1 = sampled_noise(s1, b["gm1_s"], load1 + c2a + cvg1 - ci1, 1.0)
+    az1 = sampled_noise(s1, b["gm1_s"], b["caz1_f"] + c2a, 1.0)
     in1 = sampled_noise(s1, b["gm1_s"], load1 + c2a + ci1 * (1 - beta1), beta1)
     az2 = sampled_noise(s2, b["gm2_s"], load2 + cvg2 - ci2, 1.0)
     in2 = sampled_noise(s2, b["gm2_s"], load2 + ci2 * (1 - beta2), beta2)
@@ -119,7 +126,8 @@ def parameters(run_dir, results, temp_c):
     c2, c1, c0 = np.polyfit(xs, switches, 2)
 
     # int1's input a clock, measured
-    table = transfer_from_points(transfer_points(run_dir), Integrator(int1, ci1, cvg1), cs1)
+    table = transfer_from_points(transfer_points(run_dir, levels), Integrator(int1, ci1, cvg1),
+                                 cs1)
 
     return Parameters(
         int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,

@@ -223,3 +223,17 @@ def test_worst_bend_finds_the_largest_in_any_reached_group(where):
     def bend(u, y, state):
         return (0.4e-3 if (y, state) == where else 0.1e-3) * (u / 0.35) ** 2
     assert transfer.worst_bend(groups_at_three_states(bend)) == pytest.approx(0.2e-3, rel=1e-6)
+
+
+def test_model_runs_take_their_own_levels(tmp_path):
+    lines = blocks.model_transfer_lines([0.0875, -0.175])
+    assert lines["foreach u"] == "foreach u -0.175 0.0875"
+    assert blocks.model_transfer_lines() == {}
+    for folder, y, state in blocks.transfer_runs(str(tmp_path)):
+        os.makedirs(folder)
+        with open(os.path.join(folder, "transfer.log"), "w") as f:
+            f.write(log_text(y, state, lambda u: 0.0, levels=[-0.175, 0.0875]))
+    pts = blocks.transfer_points(str(tmp_path), [0.0875, -0.175])
+    assert len(pts) == 2 * 2 * len(transfer.STATES)
+    with pytest.raises(RecordError, match="expected"):
+        blocks.transfer_points(str(tmp_path))

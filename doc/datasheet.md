@@ -167,10 +167,16 @@ at least 54 um wide.
 The SNDR row is judged on a behavioural model, because spectra of 2^16 clocks are too long for
 transistor-level simulation. The model (`bomaz/model.py`) conserves charge on each summing node
 every clock. It takes each inverter's whole static transfer curve, the capacitances of both
-integrators, int1's residual drift at X1 = -0.19, 0 and +0.19 V (less the part that the transfer
-curve already gives), the comparator threshold from vtrip and int2's trip point, kT/C of Cs1
-and C2b at the corner's temperature, and the inverters' noise. All of these come from block
-simulations that the model bench runs at the same corner.
+integrators, int1's measured per-clock transfer, the comparator threshold from vtrip and int2's
+trip point, kT/C of Cs1 and C2b at the corner's temperature, and the inverters' noise. All of
+these come from block simulations that the model bench runs at the same corner.
+
+int1's per-clock transfer replaces an exact charge Cs1 (u - y Vref) a clock. The transfer bench
+runs int1 with its real sampling switch, DAC, clock generator and bias for one test clock at a
+time, from X1 = -0.16, 0 and +0.16 V, at seven input levels from -0.35 to +0.35 V and at each
+decision, and the model takes for each point the input that moves its own integrator from the
+measured state to the measured end of the clock. The table therefore holds int1's incomplete
+settling in p2, its residual offset and its drift, and the model's distortion holds its bend.
 
 The inverter noise is an estimate, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The white input-referred noise floor from `.noise` at the trip point
@@ -185,6 +191,11 @@ offset has its own specification (5 mV), which alone would read as -28 dBc at -6
 The model is compared with the transistors on the DC density. The analog core (every block but
 the sequencer) runs from a reset released at the sequencer's timing for 136 clocks, and the model
 runs the same clocks from the same reset at the same corner.
+
+The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
+core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
+model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
+band to bin 16), at the transistors' tone phase and at eight others. SPECTRUM_RESULT
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

@@ -349,6 +349,16 @@ extracted cell. The model (the next step of work) must carry it.
     of the integrating loop's 1.3 pF. Fix: an 8 um switch on p1e connects it to x1 only while
     int1 auto-zeros (the auto-zero margin went from 93.6 to 90.8 deg at slow, pm bench,
     development run).
+59. **The gain bench took 20 minutes a corner once x1's load had its switch**, against 22 s
+    before: with every switch open, the load's plate cx floats, and at the sign-off's
+    rshunt of 1 TOhm about a hundred of the sweeps' points failed their operating point (gmin
+    and source stepping). Fix: rshunt 10 GOhm in the gain and model-block decks, 32 s at tt;
+    a0 moved by 0.01 dB and the linear range by 0.1 mV (1 GOhm moved a0 by 0.07 dB).
+60. **The model's auto-zero noise lost x1's load.** Its load was x1's capacitance in p2 plus
+    vg's, which no longer holds the switched 0.5 pF. Measured as one node with the inverter's
+    gate tied in, the auto-zero node read 0.6 pF, less than Cs1 and the load alone: the
+    inverter's transconductance lags at its cascode pole and reads as -0.45 pF. Fix: the node
+    is measured with the gate held apart, 1.41 pF at tt.
 58. **The spectrum runs took 3.3 s a clock**, not the 2 s expected, while the model's block
     runs of three corners shared the cores. At that rate a 4096-clock record takes close to
     four hours; the slow corner's run was given the priority (section 6).
@@ -396,12 +406,14 @@ The limit, 0.017 mV, is where the model with an ideal loop and a parabolic bend,
 decisions, puts the harmonics at -80 dBc at -6 dBFS; a bend that changes sign with the decision
 reaches -80 dBc only at about 0.07 mV, because the loop shapes most of it away.
 
-The deck runs at reltol 1e-6 and vntol 1e-8. The model's own copy of the deck (model, agreement
-and spectrum benches) runs at reltol 1e-5 and vntol 1e-7 in about half the time. On the same
-netlist at slow (int1 with the wider cascodes, development runs) the two gave a worst bend of
-1.2414 and 1.2334 mV and parts of 0.7513 / 0.8713 and 0.746 / 0.8644 mV: the bend moves by less
-than 8 uV between them. A tighter run still (reltol 1e-7) stopped short of its end and gave no
-figure.
+The deck runs at reltol 1e-5 and vntol 1e-7, and the model, agreement and spectrum benches run
+the same deck for their tables (the agreement bench at its two inputs only). On one netlist at
+slow (int1 with the wider cascodes, development runs) it gave a worst bend of 1.2334 mV and
+parts of 0.746 / 0.8644 mV, and at reltol 1e-6 and vntol 1e-8, in twice the time, 1.2414 mV and
+0.7513 / 0.8713 mV: the bend moves by less than 8 uV, a sixth of the 0.05 mV that the bench must
+resolve. A tighter run still (reltol 1e-7) stopped short of its end and gave no figure. The
+sign-off's default reltol of 1e-4 moved x1's step by up to 57 uV against reltol 1e-6 with
+abstol and chgtol tightened too (first cut, two levels at slow).
 
 ### 6.2 Cause
 
