@@ -26,7 +26,7 @@ open(p,"w").write(s.replace(old,"        return 1.0 - 2.0 * b\n"))' \
 "0/1 bits are mapped the wrong way round (1 to -FS), which swaps the bitstream's polarity."
 mk sndr_truncated '
 import sys; p=sys.argv[1]; s=open(p).read()
-i=s.index("    if band_bins(n, fs, band_hz) < MIN_BAND_BINS:\n"); j=s.index("\n\n\n", i)
+i=s.index("    if band_bins(n, fs, band_hz) < min_bins:\n"); j=s.index("\n\n\n", i)
 open(p,"w").write(s[:i].rstrip("\n")+s[j:])' \
 "The truncated-record check is left out, so a record one sample short still gives figures."
 

@@ -195,7 +195,9 @@ runs the same clocks from the same reset at the same corner.
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
 core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
 model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. SPECTRUM_RESULT
+band to bin 16), at the transistors' tone phase and at eight others. It ran once, at commit cf989e5, and no corner finished: the slow run stopped at clock 2257
+of 4110 on the benches' reference node, and the tt and fast runs were stopped for lack of time.
+The comparison is still open (design notes, section 6.6).
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

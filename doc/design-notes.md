@@ -361,7 +361,14 @@ extracted cell. The model (the next step of work) must carry it.
     is measured with the gate held apart, 1.41 pF at tt.
 58. **The spectrum runs took 3.3 s a clock**, not the 2 s expected, while the model's block
     runs of three corners shared the cores. At that rate a 4096-clock record takes close to
-    four hours; the slow corner's run was given the priority (section 6).
+    four hours, so the tt and fast runs were stopped by hand at about clock 210, and the slow
+    run was given the priority (`make spectrum` at commit cf989e5).
+61. **The slow spectrum run stopped at clock 2257 of 4110** (441 us) with 'timestep too small;
+    trouble with node xref.gref', the benches' reference mirror node, as the review's run did at
+    clock 3206, although gref now carries 1 pF to the mirror's supply. Not mended: the 1 pF
+    is not the cure, and no run was left in the session to try another (a resistor in place of
+    the ideal 1 uA source, or a mirror fed from a voltage). No transistor spectrum was obtained,
+    so section 6.6 has no comparison yet (pending).
 
 ## 5. Planted faults
 
@@ -457,9 +464,15 @@ drawn and extracted int1:
 | First cut | 2.05 mV | development run, reltol 1e-6 |
 | 1. Cascodes 36 / 72 um, inputs 1.55 / 6.2 um | 1.24 mV | development run |
 | 2. x1's load switched in for the auto-zero phase only | 0.046 mV | development run at commit cf989e5 |
-| 3. DAC's d1 switches three times wider | see the README's results table | `.ci/run` |
+| 3. DAC's d1 switches three times wider | 0.032 mV (0.048 at tt, 0.050 at fast) | `.ci/run` on a clean clone at commit 16fdf72 |
 
-A trial of the third step on the second's netlist halved the remaining bend at X1 = 0.
+A trial of the third step on the second's netlist halved the remaining bend at X1 = 0. The row
+still misses at every corner, by a factor of 2 to 3, and stands in signoff/pending. What is left
+lies between the two limits of section 6.1: above 0.017 mV, where a bend common to both decisions
+reaches -80 dBc, and below 0.07 mV, where one that changes sign with the decision does. The model
+carries it in its table, so the SNDR row sees it. The next steps would lengthen p2
+(the trial at 65 % of the period gave a third of the error) or give int1 more current, which its
+14 uW share at tt no longer allows (13.35 uW now).
 
 ### 6.4 The model carries the transfer
 
@@ -474,4 +487,14 @@ and X1. Its distortion term therefore holds the bend.
 The long slow run of the review stopped at clock 3206 with 'timestep too small' on gref, the
 benches' PMOS mirror node, fed by an ideal 1 uA and nothing else. gref now carries 1 pF to the
 mirror's own supply, in one subcircuit (benches/reference.spice) that the modulator, agreement
-and spectrum benches share.
+and spectrum benches share. That did not cure it: the slow spectrum run stopped on the same node
+at clock 2257 (failure 61).
+
+### 6.6 Transistor spectrum against the model
+
+`make spectrum` runs the analog core (int1 extracted, every other leaf a schematic) for 4096
+clocks of a -6 dBFS tone at 3.75 kHz after reset, noise-free, and the model on the same record
+and window at the transistors' tone phase and eight others. It ran once, at commit cf989e5 (int1
+mended, the DAC's d1 switches still at their first width). No corner finished: slow stopped at
+clock 2257 (failure 61), tt and fast were stopped by hand at about clock 210 (failure 58). The
+comparison stands in signoff/pending.
