@@ -13,7 +13,7 @@ Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of
 and R15 to R20 from the review of the built specification and of the plan beyond it.
 The table below gives each failing case with its severity, the fix (or the reason for none), the
 test or run that covers it, and the result now. Figures are from the run named in the README's
-results table unless a cell names another (`.ci/run` on a clean clone at commit fbc4ac7, int1 extracted). tt, slow and fast are the locked corners.
+results table unless a cell names another (`.ci/run` on a clean clone at commit d1a1ce8, int1 extracted). tt, slow and fast are the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -30,21 +30,21 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - major
      - Trip-point current and gm printed at three corners; power split checked against them
      - gain; project rows int1_power (tt) and int1_gm (slow)
-     - int1 9.63 / 4.48 / 14.29 uA (tt / slow / fast), gm 85.7 / 88.3 / 72.2 uS, 11.56 uW at tt (14 uW share), gm 88.3 uS at slow (85): met. tt/slow 2.2, fast/slow 3.2
+     - int1 11.12 / 4.80 / 17.38 uA (tt / slow / fast), gm 116.7 / 101.8 / 109.7 uS, 13.35 uW at tt (14 uW share), gm 101.8 uS at slow (85): met. tt/slow 2.3, fast/slow 3.6
    * - R2
      - Cascode bias moves twice the threshold shift at fast; input devices in triode
      - major
      - One diode per cascode gate at the cascode's density; gain and linear range at three
        corners
      - gain at tt, slow, fast
-     - One diode per cascode gate kept; its room now follows the inverters (R9). a0 38.6 / 49.6 / 34.1 dB; linear range met at all three corners (R9)
+     - One diode per cascode gate kept; its room now follows the inverters (R9). a0 43.7 / 57.8 / 38.5 dB; linear range met at all three corners (R9)
    * - R3
      - Switches inside the integrating and auto-zero loops cost phase margin
      - major
-     - One Ci1 switch, on the x1 side; 0.5 pF on x1 slows the auto-zero loop; both loops of
-       both inverters measured
+     - One Ci1 switch, on the x1 side; 0.5 pF on x1 in the auto-zero phase slows that loop;
+       both loops of both inverters measured
      - pm (rows phase_margin, int2_phase_margin, autozero_phase_margin)
-     - pm_deg 111.7 to 120.8, pm2_deg 103.5 to 152.6, pm_az_deg 93.6 to 127.7 over tt, slow and fast, int1 extracted: met (60 deg)
+     - pm_deg 104.9 to 123.5, pm2_deg 103.4 to 131.8, pm_az_deg 90.8 to 129.6 over tt, slow and fast, int1 extracted: met (60 deg)
    * - R4
      - pm bench has no defined operating point in p2
      - major
@@ -58,7 +58,7 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - Small summing-node switch (4 um halves); the Ci1 switch's constant charge and the
        auto-zero switch's cancel
      - offset (30 samples); linearity vos_mid_mv (systematic offset, no mismatch)
-     - abs(mean) + 3 sigma 1.42 / 1.09 / 1.47 mV (row 5 mV): met. Systematic offset -1.23 / -1.01 / -1.22 mV (budget 2 mV), mostly the 8 um Ci1 switch's charge (R10)
+     - abs(mean) + 3 sigma 1.40 / 1.06 / 1.63 mV (row 5 mV): met. Systematic offset -1.31 / -1.04 / -1.43 mV (budget 2 mV), mostly the 8 um Ci1 switch's charge (R10)
    * - R6
      - Comparator reads x2 after it goes open-loop and can move C2b
      - major
@@ -71,17 +71,16 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - minor
      - Budget lines rebalanced to 75.3 dB
      - model bench (each term at each corner)
-     - Terms tt / slow / fast (dBc): kT/C -80.8 / -82.3 / -79.6; inverter noise (estimate)
-       -79.6 / -84.0 / -76.1; quantisation -84.7 / -84.7 / -83.8; harmonics -82.9 / -83.5 /
-       -81.8. sndr_db 75.7 / 78.1 / 72.9: the row (68 dB) met. The inverter-noise line misses
-       its -82 dBc budget at tt and fast, so the stretch row (74 dB) misses at fast (pending)
+     - Terms tt / slow / fast (dBc): kT/C -80.8 / -82.3 / -79.6; inverter noise
+       (estimate) -80.7 / -83.4 / -78.4; quantisation -84.3 / -84.4 / -84.2;
+       harmonics -83.1 / -83.2 / -80.7. sndr_db 76.47 / 77.53 / 74.51: the row (68 dB) and the stretch row (74 dB) met at every corner. The inverter-noise line still misses its -82 dBc budget at tt and fast
    * - R8
      - Bench windows too short for a legal data-valid; CI time
      - major
      - Fixed lead-in, 4 + 32 + 128 + 8 clocks, pd a quarter period from a clk edge; post
        script refuses short records
      - modulator; pytest (test_record); .ci/run time in the README
-     - valid_clocks 27 at every corner with 141 bits after dv; pytest refuses truncated and empty records; CI time 1593 s (README)
+     - valid_clocks 27 at every corner with 141 bits after dv; pytest refuses truncated and empty records; CI time 3122 s (README)
    * - R9
      - int1's gain collapses inside X1's range at fast
      - critical
@@ -89,30 +88,29 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
        current through a PMOS on vtrip
      - gain: int1_swing_low/high (0.24 V), int2_swing_low/high (0.23 V) at three corners and
        the crossings
-     - int1 0.291 / 0.291 V (tt), 0.269 / 0.329 V (slow), 0.317 / 0.251 V (fast); int2 0.295 / 0.296, 0.278 / 0.333, 0.313 / 0.265 V: met. At the 1.08 V, 85 C crossings the range falls to 0.19 to 0.22 V (pending)
+     - int1 0.259 / 0.297 V (tt), 0.249 / 0.303 V (slow), 0.278 / 0.259 V (fast); int2 0.295 / 0.296, 0.279 / 0.333, 0.313 / 0.265 V: met. At the 1.08 V, 85 C crossings (commit 17883f3, not rerun since) the range fell to 0.19 to 0.22 V (pending)
    * - R10
      - Ci1's switch leaves X1-dependent charge on Ci1's floating plate
      - major
      - Narrow Ci1 switch (4 um halves); half-size dummies were tried and made the bow worse
      - linearity (row int1_bow, 0.5 mV, every corner)
-     - int1_bow 0.346 / 0.333 / 0.227 mV, extracted: met. fs at 1.08 V, 85 C gives 0.598 mV (crossing, pending)
+     - int1_bow 0.354 / -0.021 / 0.387 mV, extracted: met. fs at 1.08 V, 85 C gave 0.598 mV (crossing at commit 17883f3, pending)
    * - R11
      - SNDR row could not see R9 or R10
      - major
      - Model takes each inverter's transfer curve and int1's X1-dependent offset; agreement
        at -0.5 FS
      - model and agreement benches
-     - The model reads both transfer curves and int1's drift at X1 = -0.19, 0, +0.19 V at each
-       corner. density_gap 0.0005 / 0.0000 / 0.0010 FS at +0.25 FS and density_gap_m050 0.0005
-       / 0.0029 / 0.0010 FS at -0.5 FS (X1 down to -0.15 to -0.18 V on the transistors): both
-       met (0.01 FS)
+     - The model reads both transfer curves and int1's measured per-clock transfer (R16) at
+       each corner. density_gap 0.0010 / 0.0010 / 0.0014 FS at +0.25 FS and density_gap_m050
+       0.0010 / 0.0005 / 0.0000 FS at -0.5 FS: both met (0.01 FS)
    * - R12
      - Power-down current with the reference still running
      - major
      - A series switch opens the ibias pin's branch in pd; the bench's reference is a PMOS
        source on vdda that keeps running
      - powerdown (row pd_current at fast)
-     - i_pd_ua 0.030 uA at fast with the reference running: met (1 uA)
+     - i_pd_ua 0.034 uA at fast with the reference running: met (1 uA)
    * - R13
      - vin sampling switch sized at tt
      - minor
@@ -142,7 +140,13 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
        int1's measured per-clock transfer at both decisions over u and X1
      - transfer (project row int1_bend, every corner); model and agreement with the table;
        `make spectrum` (outside CI)
-     - TRANSFER_RESULT
+     - Cause found at slow by twelve trials (design notes, section 6): int1's large-signal
+       settling in p2. Worst bend over the tone's levels 2.05 mV (first cut, slow) down to
+       0.048 / 0.032 / 0.050 mV (tt / slow / fast) against the project row's 0.017 mV: missed,
+       pending after three recorded attempts. The model carries it: sndr_db 76.47 / 77.53 /
+       74.51, harmonics -83.1 / -83.2 / -80.7 dBc. The transistor spectrum did not
+       finish (slow stopped at clock 2257 on the benches' reference node; tt and fast stopped
+       for time): pending
    * - R17
      - The linear range misses at the hot low-supply crossings
      - major
@@ -168,7 +172,7 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - Open: the sequencer's RTL through d_cosim in the modulator bench comes with the drawing
        of the next leaves. The transfer runs of this step lengthen CI further
      - `.ci/run` time in the README
-     - CI_TIME
+     - 3122 s at commit d1a1ce8 (README); the model bench alone ran more than 20 minutes a corner
 
 2. Changes since the review
 ===========================

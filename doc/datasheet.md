@@ -6,7 +6,7 @@ Bomaz is a hard-macro, second-order, single-bit delta-sigma modulator for the au
 input of a low-power microcontroller. It samples at 5.12 MHz with an oversampling ratio of 128,
 which gives a 20 kHz signal band, and delivers a bitstream for a decimation filter in the
 microcontroller. Its two integrators are auto-zeroed cascode CMOS inverters with cap_cmim
-capacitors, not op-amps, so the macro draws about 23 uW at 1.2 V. It runs from 1.08 to 1.32 V
+capacitors, not op-amps, so the macro draws about 25 uW at 1.2 V. It runs from 1.08 to 1.32 V
 on sg13_lv devices over -40 to 85 C, and has a power-down pin and a defined wake-up. Full scale
 (FS) is +-0.35 V about vcm.
 
@@ -76,31 +76,32 @@ The table below gives each figure at the three corners, where it comes from and 
 it. "Model" is the behavioural model of section 8 with its parameters from block simulations at
 the same corner. "Extracted" means that the first integrator is simulated from its drawn and
 extracted layout (capacitance only) while every other block is a schematic. Every figure is from
-the sign-off run inside `.ci/run` on a clean clone at commit fbc4ac7 (signoff/bomaz.toml, SIGNOFF
-PASS).
+the sign-off run inside `.ci/run` on a clean clone at commit d1a1ce8 (signoff/bomaz.toml, SIGNOFF
+OPEN).
 
 | Parameter | Condition | tt | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1015.6 Hz, 20 kHz band, 2^16 clocks | 75.7 dB | 78.1 dB | 72.9 dB | at least 68 dB at the worst corner (stretch 74 dB, missed at fast) | model |
+| SNDR | -6 dBFS, 1015.6 Hz, 20 kHz band, 2^16 clocks | 76.47 dB | 77.53 dB | 74.51 dB | at least 68 dB at the worst corner (stretch 74 dB, met) | model with int1's measured transfer |
 | kT/C, in band | Cs1, both phases | -80.8 dBc | -82.3 dBc | -79.6 dBc | | model |
-| Inverter noise, in band (estimate) | int1, both phases | -79.6 dBc | -84.0 dBc | -76.1 dBc | | model, `.noise` |
-| Quantisation noise | ideal inverters | -84.7 dBc | -84.7 dBc | -83.8 dBc | | model |
-| Harmonic distortion | noiseless model | -82.9 dBc | -83.5 dBc | -81.8 dBc | | model |
-| DC density | +0.25 FS, from enable | 0.2428 FS | 0.2457 FS | 0.2409 FS | 0.23 to 0.27 FS | whole macro, extracted |
-| Model against transistors, DC density | +0.25 FS | 0.0005 FS | 0.0000 FS | 0.0010 FS | at most 0.01 FS | model, analog core, extracted |
-| Model against transistors, DC density | -0.5 FS | 0.0005 FS | 0.0029 FS | 0.0010 FS | at most 0.01 FS | model, analog core, extracted |
+| Inverter noise, in band (estimate) | int1, both phases | -80.7 dBc | -83.4 dBc | -78.4 dBc | | model, `.noise` |
+| Quantisation noise | ideal inverters | -84.3 dBc | -84.4 dBc | -84.2 dBc | | model |
+| Harmonic distortion | noiseless model, int1's measured transfer | -83.1 dBc | -83.2 dBc | -80.7 dBc | | model |
+| int1's per-clock bend | over the -6 dBFS tone's levels, at the X1 states each decision reaches | 0.048 mV | 0.032 mV | 0.050 mV | project row 0.017 mV (missed, pending) | transfer bench, int1 extracted |
+| DC density | +0.25 FS, from enable | 0.2442 FS | 0.2471 FS | 0.2423 FS | 0.23 to 0.27 FS | whole macro, extracted |
+| Model against transistors, DC density | +0.25 FS | 0.0010 FS | 0.0010 FS | 0.0014 FS | at most 0.01 FS | model, analog core, extracted |
+| Model against transistors, DC density | -0.5 FS | 0.0010 FS | 0.0005 FS | 0.0000 FS | at most 0.01 FS | model, analog core, extracted |
 | Data valid after enable | pd falls a quarter period after a clk edge | 27 clocks | 27 clocks | 27 clocks | at most 32 clocks | whole macro, extracted |
-| Active power | all supplies, references and ibias, converting | 22.6 uW | 11.6 uW | 36.6 uW | at most 50 uW at tt | whole macro, extracted |
-| Power-down vdda current | pd high, clock running, reference running | | | 0.030 uA | at most 1 uA at fast | whole macro |
-| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.42 mV | 1.09 mV | 1.47 mV | at most 5 mV | int1 extracted |
-| Systematic offset | no mismatch | -1.23 mV | -1.01 mV | -1.22 mV | | int1 extracted |
-| Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.35 mV | 0.33 mV | 0.23 mV | at most 0.5 mV | int1 extracted |
-| First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 111.7 deg | 103.4 deg | 120.5 deg | at least 60 deg | int1 extracted |
-| Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 123.3 deg | 103.5 deg | 132.7 deg | at least 60 deg | schematic |
-| Auto-zero phase margin, int1 / int2 | unity feedback | 102.1 / 111.5 deg | 93.6 / 95.4 deg | 109.0 / 127.7 deg | at least 60 deg | int1 extracted, int2 schematic |
-| First inverter DC gain | at its trip point | 38.6 dB | 49.6 dB | 34.1 dB | stretch: 60 dB at slow (missed) | int1 extracted |
-| First inverter linear range, below / above trip point | gain at least half its peak | 0.291 / 0.291 V | 0.269 / 0.329 V | 0.317 / 0.251 V | at least 0.24 V | int1 extracted |
-| Second inverter linear range, below / above trip point | gain at least half its peak | 0.295 / 0.296 V | 0.278 / 0.333 V | 0.313 / 0.265 V | at least 0.23 V | schematic |
+| Active power | all supplies, references and ibias, converting | 24.6 uW | 12.1 uW | 40.9 uW | at most 50 uW at tt | whole macro, extracted |
+| Power-down vdda current | pd high, clock running, reference running | | | 0.034 uA | at most 1 uA at fast | whole macro |
+| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.40 mV | 1.06 mV | 1.63 mV | at most 5 mV | int1 extracted |
+| Systematic offset | no mismatch | -1.31 mV | -1.04 mV | -1.43 mV | | int1 extracted |
+| Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.35 mV | -0.02 mV | 0.39 mV | at most 0.5 mV | int1 extracted |
+| First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 111.2 deg | 104.9 deg | 123.3 deg | at least 60 deg | int1 extracted |
+| Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 122.9 deg | 103.4 deg | 131.5 deg | at least 60 deg | schematic |
+| Auto-zero phase margin, int1 / int2 | unity feedback | 94.7 / 114.8 deg | 90.8 / 99.2 deg | 99.8 / 129.6 deg | at least 60 deg | int1 extracted, int2 schematic |
+| First inverter DC gain | at its trip point | 43.7 dB | 57.8 dB | 38.5 dB | stretch: 60 dB at slow (missed) | int1 extracted |
+| First inverter linear range, below / above trip point | gain at least half its peak | 0.259 / 0.297 V | 0.249 / 0.303 V | 0.278 / 0.259 V | at least 0.24 V | int1 extracted |
+| Second inverter linear range, below / above trip point | gain at least half its peak | 0.295 / 0.296 V | 0.279 / 0.333 V | 0.313 / 0.265 V | at least 0.23 V | schematic |
 | Sequencer logic bench failures | Icarus, Verilator, gates, reset test | 0 | | | 0 | RTL and gate netlist |
 | Sequencer setup / hold slack | slow and fast Liberty, 5 % derate, after routing | slow 154.86 / 0.378 ns, fast 155.56 / 0.130 ns | | | at least 0 ns | OpenROAD flow, OpenSTA |
 | Sequencer routing, DRC and antenna violations | after the stock flow | 0 | | | 0 | OpenROAD flow |
@@ -141,20 +142,20 @@ raises dv 8 clocks later. Bits read with dv high are valid.
 The first integrator is drawn, and its area is the bounding box of its layout. The other cells
 are not drawn, so their areas are estimates from their netlists (`make area`): each MIM
 capacitor takes (w + 4.3 um)(l + 4.3 um), the pitch of the drawn array, each transistor takes
-(W + 1 um)(L + 1 um), and every cell's sum is multiplied by 3.51, the ratio of the first
+(W + 1 um)(L + 1 um), and every cell's sum is multiplied by 3.53, the ratio of the first
 integrator's drawn area to its own estimate by the same rule. The sequencer's standard cells are
 placed at 50 % utilisation. The table below gives the result.
 
 | Cell | Devices | Area (um2) | Source |
 |---|---|---|---|
-| bomaz_int1 | 24 | 13 260 | drawn layout |
-| bomaz_int2 | 13 | 3 004 | estimate |
-| bomaz_comp | 35 | 193 | estimate |
-| bomaz_dac | 50 | 270 | estimate |
-| bomaz_clkgen | 96 | 638 | estimate |
-| bomaz_bias | 37 | 6 124 | estimate |
+| bomaz_int1 | 26 | 14 141 | drawn layout |
+| bomaz_int2 | 13 | 3 014 | estimate |
+| bomaz_comp | 35 | 194 | estimate |
+| bomaz_dac | 50 | 286 | estimate |
+| bomaz_clkgen | 96 | 640 | estimate |
+| bomaz_bias | 37 | 6 144 | estimate |
 | bomaz_seq | 362 | 1 129 | estimate (standard cells) |
-| Macro | 617 | 24 618 | estimate |
+| Macro | 619 | 25 547 | estimate |
 
 The total excludes top-level routing, so the macro's area will be somewhat larger. The
 estimates of bomaz_int2 and bomaz_bias are likely high, because the routing factor comes from a
