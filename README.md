@@ -9,8 +9,9 @@ wake-up. Its integrators are auto-zeroed cascode CMOS inverters, not op-amps. Fu
 
 The whole circuit is built at transistor level and closed over the three corners and mismatch,
 and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. A
-behavioural model with its parameters from block simulations at each corner carries the SNDR
-row, and agrees with the transistors on the DC density. The wake-up sequencer goes through the
+behavioural model with its parameters from block simulations at each corner, among them int1's
+measured per-clock transfer, carries the SNDR row, and agrees with the transistors on the DC
+density; a transistor spectrum to check it (`make spectrum`) has not yet run to its end. The wake-up sequencer goes through the
 kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
