@@ -11,8 +11,8 @@ The whole circuit is built at transistor level and closed over the three corners
 and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. A
 behavioural model with its parameters from block simulations at each corner, among them int1's
 measured per-clock transfer, carries the SNDR row, and agrees with the transistors on the DC
-density; a transistor spectrum to check it (`make spectrum`) has not yet run to its end. The wake-up sequencer goes through the
-kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
+density; a transistor spectrum to check it (`make spectrum`) has not yet run to its end. The
+wake-up sequencer goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
 ## 1. Block diagram
