@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# transfer.py          First integrator's per-clock transfer: schedule and table
+# transfer.py          First integrator's per-clock transfer: runs and bend
 # ----------------------------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
@@ -7,8 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .density import RecordError
+from .model import VREF
 
-VREF     = 0.35
 A1       = 0.25                          # Cs1/Ci1 as drawn
 STATES   = (-0.16, 0.0, 0.16)            # X1 before the test clock, V
 
