@@ -7,7 +7,7 @@ CONFIG    ?= signoff/bomaz.toml
 CONFIGS   := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 CROSSINGS ?= crossings/bomaz_crossings.toml
 XCORNERS  ?= ff_lowv_hot ss_bcs_cold ff_wcs_hot sf_lowv_hot fs_lowv_hot
-XBENCHES  ?= gain pm linearity offset powerdown
+XBENCHES  ?= gain pm linearity offset powerdown model agreement
 
 include mk/seq.mk
 include mk/layout.mk
@@ -32,7 +32,8 @@ signoff: seq-netlist layout
 	@status=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; 	    $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 # ---- crossings, outside CI -------------------------------------------------------------------
-# One bench and corner a run, two at a time; each run's figures land in build/crossings/.
+# One bench and corner a run, two at a time; each run's figures land in build/crossings/. The
+# model and agreement benches start several ngspice runs each, one thread apiece.
 crossings: seq-netlist layout
 	@mkdir -p build/crossings
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$b $$c"; done; done | \
