@@ -47,8 +47,9 @@ XMNr2  q2     vtrip  q1     vss    sg13_lv_nmos w=0.6u  l=2u
 XMNr1  q1     vtrip  vss    vss    sg13_lv_nmos w=0.6u  l=2u
 
 * decoupling, 0.5 pF on each cascode gate
-* The inverters' drains swing by hundreds of mV a clock and couple into vbn and vbp through the
-* cascodes' Cgd; 0.5 pF holds each within about 1 mV.
+* x1 kicks vbn and vbp through int1's cascodes at every phase edge, and 1 to 5 mV is left at a
+* phase's end, mostly in proportion to X1 (biasload bench). More capacitance cuts it in
+* proportion but slows the start from pd, where each gate charges from a 0.5 uA branch.
 XCn    vbn    vss    cap_cmim w=18.26u l=18.26u
 XCp    vbp    vdda   cap_cmim w=18.26u l=18.26u
 

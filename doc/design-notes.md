@@ -375,6 +375,31 @@ extracted cell. The model (the next step of work) must carry it.
     later, and its figures moved with the circuit, not erratically (1.40 / 1.06 / 1.63 mV
     against 1.42 / 1.09 / 1.47 mV before the mend); the gain deck's 10 GOhm would serve there too.
 
+### 4.9 Bias kicks (review finding R22)
+
+63. **A first control-block draft of the biasload deck read every decision as 0.** Cause: `>`
+    in an ngspice `let` is output redirection, so `let q = v(q)[j] > half` wrote a file named
+    after the threshold. Fix: the comparison is `gt`, and the phase-end sampling and the fit
+    moved to benches/biasload_post.py.
+64. **Removing XCn and XCp made the error worse, not better** (development run, slow): vbn's
+    spread about its fit went from 0.43 to 6.6 mV and vbp's from 0.58 to 1.1 mV. Cause: the bias
+    nodes settle with a time constant of a clock or more, so what is left at a phase's end is
+    the kick's charge over the node's capacitance, and less capacitance leaves more.
+65. **Larger decoupling cuts the error about in proportion, but slows the start from pd.**
+    XCn and XCp at 2 pF each gave 0.107 / 0.235 mV (vbn / vbp, spread about the fit) and 5 pF
+    each 0.057 / 0.106 mV at slow (development runs), against rows of 0.010 / 0.031 mV. At
+    0.5 pF vbp already needs about 16 clocks from pd's fall to come within 2.5 mV of its value
+    at slow (start-up run of the core, reset held), because a 0.5 uA branch pulls the cascode
+    gates down from vdda. Not kept: 5 pF would take about four times as long.
+66. **Parking 5 pF decoupling capacitors near the other rail in pd, switched to the bias nets
+    when pd falls, did not speed the start.** vbp landed at 0.13 V and vbn at 0.67 V, as
+    planned, but both stacks pull back only weakly through their long triode devices, and at
+    clock 16 vbp was still 40 mV low and vbn 100 mV high (development run, slow). Not kept.
+67. **Both stacks at four times their current (every width of the vbp and vbn stacks and the
+    vbp mirror XMNm) stopped at clock 23** with 'timestep too small' on the benches' reference
+    node xref.gref (R21), and gave no comparable record (development run, slow). Not pursued:
+    it also edits the reference section.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
@@ -513,3 +538,46 @@ row's attempt was the same mend: before it the model gave 72.93 dB at fast with 
 noise at -76.1 dBc (commit fbc4ac7), and with int1's higher gm at fast (109.7 against 72.2 uS)
 its noise estimate fell to -78.4 dBc. The model of that earlier run never saw the bend, so its
 figures are not a like-for-like comparison.
+
+## 7. Bias kicks (review finding R22)
+
+### 7.1 The biasload bench
+
+The biasload bench (benches/biasload.sp, with benches/biasload_post.py) runs the analog core as
+the agreement bench builds it, converting a -6 dBFS tone with one period in the 64 clocks that
+follow reset's release, at reltol 1e-5. Each bias is read 2.3 ns before each clk edge, ahead of
+the early phase's fall. int1 auto-zeros at p1's end and integrates at p2's end, so what moves its
+transfer is each clock's p2-end value less the same clock's p1-end value. A part of that which is
+linear in the input, the decision and X1 before the clock only moves int1's line (offset, gain
+and leak), so the rows judge the spread of what is left about a least-squares fit in those three.
+The raw spread, the difference between the two decisions' means and the fit's slope in X1 are
+printed beside it. At slow with the cell as committed, a development deck at reltol 1e-4 gave raw spreads of
+3.8 mV (vbn) and 4.7 mV (vbp), slopes of 16 and 22 mV per V of X1, and spreads about the fit of
+0.43 and 0.58 mV.
+
+### 7.2 int1's sensitivity and the limits
+
+A copy of the transfer deck (build/, reltol 1e-5, X1 = 0 before the test clock) put a 1 mV step
+into int1's own vbn or vbp through a voltage source in series with the net, 10 ns after p1's end
+of the test clock, and read x1's change at p2's end, divided by the line's slope. The table
+gives the result in mV input-referred per mV of bias at u = -0.175, 0 and +0.175 V.
+
+| Corner | vbp | vbn |
+|---|---|---|
+| slow | 0.044 | 0.21 to 0.24 |
+| tt | 0.18 | 0.94 to 0.98 |
+| fast | 0.52 to 0.54 | 1.61 to 1.64 |
+
+vbn moves int1 most because the input NMOS runs close to its triode edge (its drain sn sits near
+0.15 V at slow), so a millivolt on the cascode's gate is almost a millivolt of the input's
+drain. The rows take the bend row's 0.017 mV over the worst sensitivity: 0.010 mV for vbn and
+0.031 mV for vbp. vtrip only sets the comparator's threshold, which both integrators' gains
+shape away, so its error is printed without a row.
+
+### 7.3 Status
+
+The rows are not met, and they stand in signoff/pending. Capacitance alone would need about
+25 to 30 pF on vbn to reach its row (section 4.9, failure 65), which the start from pd cannot afford,
+so the decoupling stays at 0.5 pF. What remains open is a lower impedance at both nets (the
+stacks' own current, or a follower at each gate), or more room under int1's NMOS input so that
+vbn moves it less, each weighed against the start-up and the linear-range rows.
