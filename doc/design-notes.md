@@ -546,14 +546,14 @@ figures are not a like-for-like comparison.
 The biasload bench (benches/biasload.sp, with benches/biasload_post.py) runs the analog core as
 the agreement bench builds it, converting a -6 dBFS tone with one period in the 64 clocks that
 follow reset's release, at reltol 1e-5. Each bias is read 2.3 ns before each clk edge, ahead of
-the early phase's fall. int1 auto-zeros at p1's end and integrates at p2's end, so what moves its
-transfer is each clock's p2-end value less the same clock's p1-end value. A part of that which is
-linear in the input, the decision and X1 before the clock only moves int1's line (offset, gain
-and leak), so the rows judge the spread of what is left about a least-squares fit in those three.
-The raw spread, the difference between the two decisions' means and the fit's slope in X1 are
-printed beside it. At slow with the cell as committed, a development deck at reltol 1e-4 gave raw spreads of
-3.8 mV (vbn) and 4.7 mV (vbp), slopes of 16 and 22 mV per V of X1, and spreads about the fit of
-0.43 and 0.58 mV.
+the early phase's fall. int1 auto-zeros at p1's end and integrates at p2's end, so what moves
+its transfer is each clock's p2-end value less the same clock's p1-end value. A part of that
+which is linear in the input, the decision and X1 before the clock only moves int1's line
+(offset, gain and leak), so the rows judge the spread of what is left about a least-squares fit
+in those three. The raw spread, the difference between the two decisions' means and the fit's
+slope in X1 are printed beside it. At slow with the cell as committed, a development deck at
+reltol 1e-4 gave raw spreads of 3.8 mV (vbn) and 4.7 mV (vbp), slopes of 16 and 22 mV per V of
+X1, and spreads about the fit of 0.43 and 0.58 mV.
 
 ### 7.2 int1's sensitivity and the limits
 
@@ -576,8 +576,11 @@ shape away, so its error is printed without a row.
 
 ### 7.3 Status
 
-The rows are not met, and they stand in signoff/pending. Capacitance alone would need about
-25 to 30 pF on vbn to reach its row (section 4.9, failure 65), which the start from pd cannot afford,
-so the decoupling stays at 0.5 pF. What remains open is a lower impedance at both nets (the
-stacks' own current, or a follower at each gate), or more room under int1's NMOS input so that
-vbn moves it less, each weighed against the start-up and the linear-range rows.
+The rows are not met, and they stand in signoff/pending. The spread about the fit still holds
+the linear memory of earlier clocks: on the fast record, a fit that adds the previous three
+clocks' input, decision and X1 left 0.18 mV (vbn) and 0.37 mV (vbp) of the 0.39 and 0.61 mV,
+still more than ten times the rows. Capacitance alone would need about 25 to 30 pF on vbn to
+reach its row (section 4.9, failure 65), which the start from pd cannot afford, so the
+decoupling stays at 0.5 pF. What remains open is a lower impedance at both nets (the stacks' own
+current, or a follower at each gate), or more room under int1's NMOS input so that vbn moves it
+less, each weighed against the start-up and the linear-range rows.
