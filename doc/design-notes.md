@@ -576,6 +576,15 @@ shape away, so its error is printed without a row.
 
 ### 7.3 Status
 
+The bench's figures at each corner follow, in mV (`signoff sim signoff/bomaz.toml biasload`,
+on the cell of commit 73fa399, decoupling 0.5 pF).
+
+| Corner | vbn raw | vbn about the fit | vbp raw | vbp about the fit | vtrip raw |
+|---|---|---|---|---|---|
+| tt | 4.61 | 0.381 | 5.67 | 0.630 | 5.89 |
+| slow | 3.84 | 0.430 | 4.69 | 0.586 | 1.84 |
+| fast | 5.46 | 0.393 | 6.62 | 0.609 | 7.40 |
+
 The rows are not met, and they stand in signoff/pending. The spread about the fit still holds
 the linear memory of earlier clocks: on the fast record, a fit that adds the previous three
 clocks' input, decision and X1 left 0.18 mV (vbn) and 0.37 mV (vbp) of the 0.39 and 0.61 mV,
