@@ -174,7 +174,7 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top level `bomaz_top` |
-| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, transfer, pm, gain, agreement), the model's block deck, the benches' reference source, the transfer, model, agreement and spectrum command benches, the modulator's post script and plots |
+| `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, transfer, pm, gain, agreement, biasload), the model's block deck, the benches' reference source, the transfer, model, agreement and spectrum command benches, the modulator's post script and plots |
 | `layout/` | the first integrator's klayout.db script and its picture |
 | `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the behavioural model and its parameters from block runs, int1's per-clock transfer (schedule, bend, the model's table), reading a bench record into clocked bits |
 | `rtl/` | the wake-up sequencer and its self-checking testbench |
