@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -22,6 +23,10 @@ AMP_V    = 0.175                         # -6 dBFS
 RELEASE  = 8                             # clocks from reset's release to the dv marker
 PHASES   = 8
 COLUMNS  = ["clk", "dv", "bs"]
+CHUNK    = 256                           # clocks between rewrites of the record
+TEXT     = open(DECK).read()
+RESET    = int(re.search(r"^\.param rstc\s*=\s*(\d+)", TEXT, re.M).group(1))
+TCLK_S   = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9
 
 
 def tone(n, phase):
@@ -29,6 +34,16 @@ def tone(n, phase):
     where the transistors' SIN source starts at its phase."""
     k = np.arange(n) - RELEASE
     return np.where(k < 0, 0.0, AMP_V * np.sin(2 * np.pi * TONE_BIN * k / RECORD + phase))
+
+
+def reached(record, vddd):
+    """How many bits after the dv marker a stopped run's record holds."""
+    try:
+        _, bits = valid_clocks_and_bits(read_wrdata(record, COLUMNS), float(vddd),
+                                        from_enable=False)
+    except (RecordError, OSError, ValueError):
+        return "no bits in the record"
+    return f"{bits.size} bits after the dv marker in {record}"
 
 
 def harmonics_dbc(result, orders=(2, 3)):
@@ -44,20 +59,27 @@ def main():
         "DIR", "HEADER", "NETLIST", "TEMP", "VDDD")
 
     # the analog core's deck with a sine in place of the DC input, and the record cut to bs
+    # The record is rewritten every CHUNK clocks, so a run that stops still leaves its bits.
     tdv = "{(rstc + 8)*tclk + 1n}"
+    clocks = RESET + RELEASE + RECORD + 2
+    record = os.path.join(run_dir, "core", "spectrum.dat")
     text = spice.corner_deck(DECK, header, netlist, replace={
         ".param nclk": f".param nclk  = {{rstc + {RELEASE} + {RECORD} + 2}}",
         "Vin ": f"Vin   vin_s   0       SIN({{vcmv}} {AMP_V} {{{TONE_BIN}/({RECORD}*tclk)}} "
                 f"{tdv} 0 0)",
         "save ": "save v(clk) v(dv) v(bs)",
-        "wrdata ": "wrdata spectrum.dat v(clk) v(dv) v(bs)"})
+        "run": spice.chunked_control("v(clk) v(dv) v(bs)", "spectrum.dat", TCLK_S, clocks, CHUNK),
+        "wrdata ": ""})
     try:
         jobs = [(text, os.path.join(run_dir, "core"), "spectrum", [])]
         jobs += blocks.block_jobs(run_dir, header, netlist)
-        results = spice.run_all(jobs)
+        try:
+            results = spice.run_all(jobs)
+        except spice.SpiceError as err:
+            raise spice.SpiceError(f"{err}; {reached(record, vddd)}") from err
         p = blocks.parameters(run_dir, results[1:], float(temp))
 
-        rec = read_wrdata(os.path.join(run_dir, "core", "spectrum.dat"), COLUMNS)
+        rec = read_wrdata(record, COLUMNS)
         _, bits = valid_clocks_and_bits(rec, float(vddd), from_enable=False)
         if bits.size < RECORD:
             raise RecordError(f"{bits.size} bits after the dv marker, {RECORD} wanted")

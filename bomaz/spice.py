@@ -94,7 +94,11 @@ def finish(proc, log, wanted=()):
     text = open(log).read()
     if status != 0:
         raise SpiceError(f"{log}: ngspice exited with {status}")
-    for bad in ("Simulation interrupted", "timestep too small", "singular matrix",
+    # Each `stop when` of a chunked run also prints this line; only one without a stop is a failure.
+    low = text.lower()
+    if low.count("simulation interrupted") > low.count("condition met: stop"):
+        raise SpiceError(f"{log}: 'Simulation interrupted'")
+    for bad in ("timestep too small", "simulation(s) aborted", "singular matrix",
                 "no such vector", "no such variable", "ERROR:"):
         if bad.lower() in text.lower():
             raise SpiceError(f"{log}: '{bad}'")
@@ -107,6 +111,31 @@ def finish(proc, log, wanted=()):
     if missing:
         raise SpiceError(f"{log}: no value for {', '.join(missing)}")
     return figures
+
+
+def chunked_control(vectors, record, tclk, clocks, chunk):
+    """Control lines that run a transient of `clocks` clocks in pieces of `chunk` clocks and
+    rewrite the whole record after each, so a run that stops leaves every clock it reached.
+
+    The record goes through a temporary file and a rename, so it is never read half written.
+    After a piece that ends early (an aborted step) the run quits: a `resume` would restart the
+    transient from time zero.
+    """
+    lines = []
+    ends = list(range(chunk, clocks, chunk)) + [clocks]
+    for k, end in enumerate(ends):
+        if end < clocks:
+            lines.append(f"stop when time > {end * tclk:.9e}")
+        lines.append("run" if k == 0 else "resume")
+        lines.append(f"wrdata {record}.part {vectors}")
+        lines.append(f"shell mv {record}.part {record}")
+        if end < clocks:
+            lines.append("let reached = time[length(time) - 1]")
+            lines.append(f"if reached < {end * tclk:.9e}")
+            lines.append("  quit")
+            lines.append("end")
+            lines.append("delete all")
+    return "\n".join(lines)
 
 
 def run_all(jobs):

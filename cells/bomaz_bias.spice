@@ -4,11 +4,14 @@
 
 .subckt bomaz_bias vdda vss ibias pd vbn vbp vtrip
 
-* reference, series switch opens the pin in pd
-* A reference that keeps running in pd then finds no path and runs out of compliance.
-XMNs   ibias  pdb    nr     vss    sg13_lv_nmos w=1u    l=0.13u
-XMNr   nr     nr     vss    vss    sg13_lv_nmos w=2u    l=2u
-XMNm   vbp    nr     vss    vss    sg13_lv_nmos w=1u    l=2u
+* reference: the pin on the diode, the pd switch in the common source
+* The pin is the diode's own node, held by XCr. A series switch left a few fF between the
+* reference's drain and the switch, and that node stopped long transients with 'timestep too
+* small'. XMNs opens the diode and the mirror together in pd, so a reference that keeps running
+* finds no path and the mirror draws nothing from vbp. The shared source keeps the mirror ratio.
+XMNr   ibias  ibias  ns     vss    sg13_lv_nmos w=2u    l=2u
+XMNm   vbp    ibias  ns     vss    sg13_lv_nmos w=1u    l=2u
+XMNs   ns     pdb    vss    vss    sg13_lv_nmos w=1u    l=0.13u
 
 * vbp stack, 0.5 uA: diode at the P cascode's density, triode room below
 XMPdb  vbp    vbp    pb     vdda   sg13_lv_pmos w=1u    l=2u
@@ -53,13 +56,12 @@ XCn    vbn    vss    cap_cmim w=18.26u l=18.26u
 XCp    vbp    vdda   cap_cmim w=18.26u l=18.26u
 
 * mirror gate 0.1 pF, vtrip 0.2 pF against kickback
-XCr    nr     vss    cap_cmim w=8.16u  l=8.16u
+XCr    ibias  vss    cap_cmim w=8.16u  l=8.16u
 XCt    vtrip  vss    cap_cmim w=11.55u l=11.55u
 
 * power-down: mirrors, cascodes and vtrip parked
 XMPi   pdb    pd     vdda   vdda   sg13_lv_pmos w=0.3u  l=0.13u
 XMNi   pdb    pd     vss    vss    sg13_lv_nmos w=0.15u l=0.13u
-XMNpi  nr     pd     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
 XMNpn  vbn    pd     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
 XMPpp  vbp    pdb    vdda   vdda   sg13_lv_pmos w=0.5u  l=0.13u
 XMNpt  vtrip  pd     vss    vss    sg13_lv_nmos w=0.3u  l=0.13u

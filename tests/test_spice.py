@@ -32,3 +32,38 @@ def test_deck_includes_become_absolute(tmp_path):
     text = spice.corner_deck(str(deck), "/h.spice", str(netlist))
     assert f".include {deck.parent / 'reference.spice'}" in text.splitlines()
     assert text.splitlines()[:3] == ["Title", ".include /h.spice", f".include {netlist}"]
+
+
+class Done:
+    """A finished process, for finish()."""
+
+    def wait(self):
+        return 0
+
+
+def test_chunked_control_rewrites_the_record_and_quits_early():
+    lines = spice.chunked_control("v(bs)", "rec.dat", 1e-7, 600, 256).splitlines()
+    assert lines[:2] == ["stop when time > 2.560000000e-05", "run"]
+    assert lines.count("resume") == 2
+    assert lines.count("shell mv rec.dat.part rec.dat") == 3
+    assert lines.count("  quit") == 2
+    # the last piece runs to the deck's own end, with no stop and no check after it
+    assert lines[-3:] == ["resume", "wrdata rec.dat.part v(bs)", "shell mv rec.dat.part rec.dat"]
+
+
+def test_stops_of_a_chunked_run_are_no_failure(tmp_path):
+    log = tmp_path / "a.log"
+    log.write_text("1 : condition met: stop  when time > 1e-06\ndoAnalyses: pause requested\n\n"
+                   "run simulation interrupted\nx = 1\n")
+    assert spice.finish(Done(), str(log), ["x"]) == {"x": 1.0}
+
+
+@pytest.mark.parametrize("text", [
+    "run simulation interrupted\nx = 1\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06: trouble with node \"n\"\n"
+    "run simulation(s) aborted\nx = 1\n"])
+def test_an_interrupted_or_aborted_run_fails(tmp_path, text):
+    log = tmp_path / "a.log"
+    log.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.finish(Done(), str(log), ["x"])
