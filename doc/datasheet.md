@@ -130,7 +130,8 @@ The DC density of section 4 is the output of a 128-tap sinc2 filter, taps w[k] =
 
 With pd high the bias block cuts both stacks and parks the cascode gates, so both inverters are
 off, and the clock generator holds p1, p2 and clkc low. The ibias pin's branch is opened by a
-series switch, so a reference that keeps running into the pin finds no path. The sequencer holds
+switch in the common source of the reference's diode and its mirror, so a reference that keeps
+running into the pin finds no path. The sequencer holds
 rst high and dv low, and bs is low.
 
 When pd falls the bias starts at once. The sequencer synchronises pd, holds the integrators in
