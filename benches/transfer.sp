@@ -6,19 +6,21 @@ Bomaz transfer: first integrator's charge a clock, one clock at a time
 * test clock is the same for every level:
 *   clocks 0-1   reset
 *   clock  2     preset, X1 to its state (decision ypre, input upre)
-*   clock  3     u = y at the held decision, so Cs1's plate leaves its real level
-*   clock  4     the test clock, u = utest
+*   clock  3     u = y at the decision before the test clock (yq times history), so Cs1's
+*                plate, the DAC and the references leave that clock's levels
+*   clock  4     the test clock, u = utest, decision yq
 .include ../cells/bomaz_int1.spice
 .include ../cells/bomaz_dac.spice
 .include ../cells/bomaz_clkgen.spice
 .include ../cells/bomaz_bias.spice
 
-.param tclk  = 195.3125n
-.param vcmv  = {vdd/2}
-.param yq    = 1
-.param ypre  = 1
-.param upre  = 0.35
-.param utest = 0
+.param tclk    = 195.3125n
+.param vcmv    = {vdd/2}
+.param yq      = 1
+.param ypre    = 1
+.param upre    = 0.35
+.param utest   = 0
+.param history = 1
 
 * Tight tolerances: a bend of 0.05 mV input-referred is 12 uV of x1 at a1 = 0.25. A tenth of
 * these moved the bend by under 8 uV at slow, and took twice the time.
@@ -42,14 +44,16 @@ Rrn   vrefn_s vrefn   1k
 Rin   vin_s   vin     1k
 Vin   vin_s   0       PWL(0 {vcmv + yq*0.35}
 +                         {1.75*tclk} {vcmv + yq*0.35} {1.75*tclk + 1n} {vcmv + upre}
-+                         {2.75*tclk} {vcmv + upre}    {2.75*tclk + 1n} {vcmv + yq*0.35}
-+                         {3.75*tclk} {vcmv + yq*0.35} {3.75*tclk + 1n} {vcmv + utest})
++                         {2.75*tclk} {vcmv + upre}    {2.75*tclk + 1n} {vcmv + history*yq*0.35}
++                         {3.75*tclk} {vcmv + history*yq*0.35} {3.75*tclk + 1n} {vcmv + utest})
 
 * decision, stepped in p1 while the d1 gates are closed
 Vq    q       0       PWL(0 {vddd*(1 + ypre)/2}
-+                         {3.25*tclk} {vddd*(1 + ypre)/2} {3.25*tclk + 1n} {vddd*(1 + yq)/2})
++                         {3.25*tclk} {vddd*(1 + ypre)/2} {3.25*tclk + 1n} {vddd*(1 + history*yq)/2}
++                         {4.25*tclk} {vddd*(1 + history*yq)/2} {4.25*tclk + 1n} {vddd*(1 + yq)/2})
 Vqb   qb      0       PWL(0 {vddd*(1 - ypre)/2}
-+                         {3.25*tclk} {vddd*(1 - ypre)/2} {3.25*tclk + 1n} {vddd*(1 - yq)/2})
++                         {3.25*tclk} {vddd*(1 - ypre)/2} {3.25*tclk + 1n} {vddd*(1 - history*yq)/2}
++                         {4.25*tclk} {vddd*(1 - history*yq)/2} {4.25*tclk + 1n} {vddd*(1 - yq)/2})
 
 * clock, pad capacitance
 Vclk  clk_s   0       PULSE(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
@@ -80,16 +84,19 @@ let t3z = 3.5*tc - 2e-9
 let t3e = 4*tc - 2e-9
 let t4z = 4.5*tc - 2e-9
 let t4e = 5*tc - 2e-9
-foreach u -0.35 -0.175 -0.0875 0 0.0875 0.175 0.35
-  alterparam utest = $u
-  reset
-  run
-  meas tran xz3 find v(x1) at=$&t3z
-  meas tran xe3 find v(x1) at=$&t3e
-  meas tran xz4 find v(x1) at=$&t4z
-  meas tran xe4 find v(x1) at=$&t4e
-  echo "point $u $&xz3 $&xe3 $&xz4 $&xe4"
-  destroy all
+foreach h 1
+  alterparam history = $h
+  foreach u -0.35 -0.175 -0.0875 0 0.0875 0.175 0.35
+    alterparam utest = $u
+    reset
+    run
+    meas tran xz3 find v(x1) at=$&t3z
+    meas tran xe3 find v(x1) at=$&t3e
+    meas tran xz4 find v(x1) at=$&t4z
+    meas tran xe4 find v(x1) at=$&t4e
+    echo "point $h $u $&xz3 $&xe3 $&xz4 $&xe4"
+    destroy all
+  end
 end
 .endc
 .end

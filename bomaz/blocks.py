@@ -19,6 +19,7 @@ BLOCK_FIGURES = ["vtrip_v", "vm1_v", "vm2_v", "gm1_s", "gm2_s", "cs1_f", "ci1_f"
 LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]
 LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
+MODEL_HISTORIES = (1, -1)                # the model's table after both decisions before
 
 
 def block_jobs(run_dir, header, netlist, levels=None):
@@ -33,10 +34,12 @@ def block_jobs(run_dir, header, netlist, levels=None):
 
 
 def model_transfer_lines(levels=None):
-    """The transfer deck's lines that the model's own runs replace: its levels, if given."""
-    if levels is None:
-        return {}
-    return {"foreach u": "foreach u " + " ".join(f"{u:g}" for u in sorted(levels))}
+    """The transfer deck's lines that the model's own runs replace: both histories, and its
+    levels, if given."""
+    lines = dict(transfer.history_line(MODEL_HISTORIES))
+    if levels is not None:
+        lines["foreach u"] = "foreach u " + " ".join(f"{u:g}" for u in sorted(levels))
+    return lines
 
 
 def transfer_runs(run_dir):
@@ -52,8 +55,9 @@ def transfer_jobs(run_dir, header, netlist, replace=None):
              folder, "transfer", []) for folder, y, s in transfer_runs(run_dir)]
 
 
-def transfer_points(run_dir, levels=None):
-    """Every test clock's point from the finished transfer runs (at levels, or the deck's)."""
+def transfer_points(run_dir, levels=None, histories=(1,)):
+    """Every test clock's point from the finished transfer runs (at levels, or the deck's,
+    after each of histories)."""
     if levels is None:
         expected = transfer.levels(open(TRANSFER_DECK).read())
     else:
@@ -61,7 +65,7 @@ def transfer_points(run_dir, levels=None):
     pts = []
     for folder, y, s in transfer_runs(run_dir):
         with open(os.path.join(folder, "transfer.log")) as f:
-            pts += transfer.points(f.read(), y, s, expected)
+            pts += transfer.points(f.read(), y, s, expected, histories)
     return pts
 
 
@@ -126,8 +130,8 @@ def parameters(run_dir, results, temp_c, levels=None):
     c2, c1, c0 = np.polyfit(xs, switches, 2)
 
     # int1's input a clock, measured
-    table = transfer_from_points(transfer_points(run_dir, levels), Integrator(int1, ci1, cvg1),
-                                 cs1)
+    table = transfer_from_points(transfer_points(run_dir, levels, MODEL_HISTORIES),
+                                 Integrator(int1, ci1, cvg1), cs1)
 
     return Parameters(
         int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,

@@ -87,23 +87,35 @@ class Integrator:
 class Transfer:
     """int1's input a clock as the transfer bench measured it: the charge moved into Ci1 is
     Cs1 q(u, y, X1), with q in V on a grid of input levels u and states X1 for each decision y.
-    Between grid points q is interpolated, bilinearly; beyond them it is held."""
+    Between grid points q is interpolated, bilinearly; beyond them it is held. The change
+    tables, if given, hold q after a clock of the other decision (y[n-1] = -y[n])."""
     levels: np.ndarray                   # u, V, rising
     states: dict                         # y -> X1 states, V, rising
     table: dict                          # y -> q[state, level], V
+    change_states: dict = None           # the same after a change of decision
+    change_table: dict = None
 
     def __post_init__(self):
         self._u = np.asarray(self.levels, float).tolist()
-        self._x = {y: np.asarray(x, float).tolist() for y, x in self.states.items()}
-        self._q = {y: [row.tolist() for row in np.asarray(q, float)] for y, q in self.table.items()}
-        for y in (1.0, -1.0):
-            if y not in self._q:
-                raise ModelError(f"transfer table has no decision {y:+.0f}")
-            if np.any(np.diff(self._x[y]) <= 0) or np.any(np.diff(self._u) <= 0):
-                raise ModelError("transfer grid is not rising")
+        self._x, self._q = self._grid(self.states, self.table)
+        self._xc, self._qc = (self._grid(self.change_states, self.change_table)
+                              if self.change_table is not None else (None, None))
 
-    def input(self, u, y, X1):
-        xs, rows = self._x[y], self._q[y]
+    def _grid(self, states, table):
+        xs = {y: np.asarray(x, float).tolist() for y, x in states.items()}
+        qs = {y: [row.tolist() for row in np.asarray(q, float)] for y, q in table.items()}
+        for y in (1.0, -1.0):
+            if y not in qs:
+                raise ModelError(f"transfer table has no decision {y:+.0f}")
+            if np.any(np.diff(xs[y]) <= 0) or np.any(np.diff(self._u) <= 0):
+                raise ModelError("transfer grid is not rising")
+        return xs, qs
+
+    def input(self, u, y, X1, y_prev=None):
+        if self._qc is not None and y_prev is not None and y_prev != y:
+            xs, rows = self._xc[y], self._qc[y]
+        else:
+            xs, rows = self._x[y], self._q[y]
         q = [lookup(self._u, row, u) for row in rows]
         return lookup(xs, q, X1) if len(xs) > 1 else q[0]
 
@@ -118,29 +130,37 @@ class Transfer:
 
 
 def transfer_from_points(points, integrator, cs1):
-    """A Transfer from measured points (u, y, X1 before, X1's step): each point's q inverts the
-    integrator's own step, so the model run from that state and input lands where the
-    transistors did."""
-    grid = {}
+    """A Transfer from measured points (u, y, X1 before, X1's step, history): each point's q
+    inverts the integrator's own step, so the model run from that state and input lands where
+    the transistors did. Points after a change of decision (history -1) give the change
+    tables."""
+    grids = {1: {}, -1: {}}
     for pt in points:
         xb = pt.x_before
         rhs = integrator.charge(xb + pt.step)
         q = (rhs - integrator.ci * xb + integrator.ci * integrator.inverter.error(xb)) / cs1
-        grid.setdefault(float(pt.y), {}).setdefault(pt.state, []).append((pt.u, xb, q))
-    levels, states, table = None, {}, {}
-    for y, by_state in grid.items():
-        xs, rows = [], []
-        for state in sorted(by_state):
-            pts = sorted(by_state[state])
-            u = [p[0] for p in pts]
-            if levels is None:
-                levels = u
-            elif not np.allclose(u, levels):
-                raise ModelError("transfer points are not on one grid of levels")
-            xs.append(float(np.mean([p[1] for p in pts])))
-            rows.append([p[2] for p in pts])
-        states[y], table[y] = np.array(xs), np.array(rows)
-    return Transfer(levels=np.array(levels), states=states, table=table)
+        grids[getattr(pt, "history", 1)].setdefault(float(pt.y), {}) \
+            .setdefault(pt.state, []).append((pt.u, xb, q))
+    levels = None
+    tables = {}
+    for history, grid in grids.items():
+        states, table = {}, {}
+        for y, by_state in grid.items():
+            xs, rows = [], []
+            for state in sorted(by_state):
+                pts = sorted(by_state[state])
+                u = [p[0] for p in pts]
+                if levels is None:
+                    levels = u
+                elif not np.allclose(u, levels):
+                    raise ModelError("transfer points are not on one grid of levels")
+                xs.append(float(np.mean([p[1] for p in pts])))
+                rows.append([p[2] for p in pts])
+            states[y], table[y] = np.array(xs), np.array(rows)
+        tables[history] = (states, table)
+    change = tables[-1] if tables[-1][1] else (None, None)
+    return Transfer(levels=np.array(levels), states=tables[1][0], table=tables[1][1],
+                    change_states=change[0], change_table=change[1])
 
 
 # ---- parameters ------------------------------------------------------------------------------
@@ -206,8 +226,9 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
       Ci2 X2' - Cvg2 e2(X2') = Ci2 X2 - Ci2 (e2(X2) + m2) + C2a X1 - C2b Vref y[n-1]
                                + Cvg2 m2' - (Cvg2 - Ci2) a2z
     with a1z, a2z the noise that each auto-zero leaves on its summing node and d(X1) int1's
-    residual drift from its switches. With a measured transfer, Cs1 q(u, y, X1) stands for
-    Cs1 (u - Vref y) + Ci1 d(X1): the table holds the drift too.
+    residual drift from its switches. With a measured transfer, Cs1 q(u, y, y[n-1], X1) stands
+    for Cs1 (u - Vref y) + Ci1 d(X1): the table holds the drift and the memory of the decision
+    before.
     """
     u = np.asarray(u, float)
     n = u.size
@@ -248,7 +269,7 @@ def simulate(p, u, noise=False, seed=1, y_reset=None):
         if p.transfer is None:
             charge = p.cs1 * (u[k] - VREF * y) + p.ci1 * p.injection_at(X1)
         else:
-            charge = p.cs1 * p.transfer.input(u[k], y, X1)
+            charge = p.cs1 * p.transfer.input(u[k], y, X1, y_prev)
         rhs1 = (p.ci1 * X1 - p.ci1 * (e1 + m1) + charge + p.cs1 * ktc1[k]
                 + p.cvg1 * in1[k] - (p.cvg1 - p.ci1) * az1[k])
         X1 = i1.step(rhs1)

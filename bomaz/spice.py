@@ -39,7 +39,7 @@ def corner_deck(deck, header, netlist, title=None, replace=None):
     A cell file whose subcircuits the netlist does not hold (the top level, which is no listed
     cell) is copied in without its own includes; any other include is given its absolute path,
     since the deck runs in another folder. replace maps a line's start (a .param name) to
-    a new line.
+    a new line, indented as the old one.
     """
     listed = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
     lines = open(deck).read().splitlines()
@@ -57,8 +57,8 @@ def corner_deck(deck, header, netlist, title=None, replace=None):
         if m and not os.path.isabs(m.group(1)):
             line = f".include {os.path.join(os.path.dirname(os.path.abspath(deck)), m.group(1))}"
         for key, new in (replace or {}).items():
-            if line.startswith(key):
-                line = new
+            if line.lstrip().startswith(key):
+                line = line[:len(line) - len(line.lstrip())] + new
         body.append(line)
     head = [title or lines[0], f".include {header}", f".include {netlist}"]
     return "\n".join(head + body) + "\n"
@@ -111,15 +111,19 @@ def finish(proc, log, wanted=()):
 
 def run_all(jobs):
     """Run decks side by side, one thread each: jobs is a list of (text, run_dir, name, wanted).
-    Returns each run's figures in order; every run is waited for before any failure is raised."""
-    started = [(start(text, run_dir, name), wanted) for text, run_dir, name, wanted in jobs]
+    Returns each run's figures in order; every run is waited for before any failure is raised.
+    BOMAZ_SPICE_JOBS, if set, caps how many run at once (a shared machine); CI leaves it unset."""
+    cap = int(os.environ.get("BOMAZ_SPICE_JOBS") or 0) or len(jobs)
     results, errors = [], []
-    for (proc, log), wanted in started:
-        try:
-            results.append(finish(proc, log, wanted))
-        except SpiceError as err:
-            errors.append(str(err))
-            results.append(None)
+    for first in range(0, len(jobs), cap):
+        batch = jobs[first:first + cap]
+        started = [(start(text, run_dir, name), wanted) for text, run_dir, name, wanted in batch]
+        for (proc, log), wanted in started:
+            try:
+                results.append(finish(proc, log, wanted))
+            except SpiceError as err:
+                errors.append(str(err))
+                results.append(None)
     if errors:
         raise SpiceError("; ".join(errors))
     return results

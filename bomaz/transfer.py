@@ -26,9 +26,14 @@ def preset(state, y):
 def deck_params(y, state):
     """The transfer deck's parameter lines for one decision level and X1 state."""
     yp, up = preset(state, y)
-    return {".param yq": f".param yq    = {y}",
-            ".param ypre": f".param ypre  = {yp}",
-            ".param upre": f".param upre  = {up:.5f}"}
+    return {".param yq": f".param yq      = {y}",
+            ".param ypre": f".param ypre    = {yp}",
+            ".param upre": f".param upre    = {up:.5f}"}
+
+
+def history_line(histories):
+    """The deck's loop over the decision before the test clock (+1 the same, -1 the other)."""
+    return {"foreach h": "foreach h " + " ".join(f"{h:d}" for h in histories)}
 
 
 def levels(deck_text):
@@ -47,34 +52,41 @@ class Point:
     state: float
     x_before: float                      # X1 at the end of the clock before, about its auto-zero
     step: float                          # x1's change from the end of one p2 to the next
+    history: int = 1                     # the clock before: +1 at decision y, -1 at -y
 
 
-def points(log_text, y, state, expected):
-    """Points from a run's log: one line 'point u az3 end3 az4 end4' a test level."""
+def points(log_text, y, state, expected, histories=(1,)):
+    """Points from a run's log: one line 'point h u az3 end3 az4 end4' a history and level."""
     pts = []
     for line in log_text.splitlines():
         if line.startswith("point "):
             fields = line.split()
-            if len(fields) != 6:
+            if len(fields) != 7:
                 raise RecordError(f"unparsed line: {line!r}")
-            u, az3, end3, az4, end4 = (float(f) for f in fields[1:])
-            pts.append(Point(u=u, y=y, state=state, x_before=end3 - az3, step=end4 - end3))
-    got = [p.u for p in pts]
-    if len(got) != len(expected) or not np.allclose(got, expected):
-        raise RecordError(f"decision {y}, state {state}: levels {got}, expected {expected}")
+            h, u, az3, end3, az4, end4 = (float(f) for f in fields[1:])
+            pts.append(Point(u=u, y=y, state=state, x_before=end3 - az3, step=end4 - end3,
+                             history=int(h)))
+    for h in histories:
+        got = [p.u for p in pts if p.history == h]
+        if len(got) != len(expected) or not np.allclose(got, expected):
+            raise RecordError(f"decision {y}, state {state}, history {h}: levels {got}, "
+                              f"expected {expected}")
+    if len(pts) != len(histories) * len(expected):
+        raise RecordError(f"decision {y}, state {state}: {len(pts)} points, expected "
+                          f"{len(histories) * len(expected)}")
     return pts
 
 
 def bends(pts, a1=A1, span=None):
     """Input-referred bend about each (decision, state) group's own straight line, V, over the
-    levels within +-span (all levels if None).
+    levels within +-span (all levels if None), after a clock of the same decision.
 
     The step is converted to the input by the line's own slope, so a linear gain error is no
     bend. Returns {(y, state): (u array, bend array, slope)}.
     """
     groups = {}
     for p in pts:
-        if span is None or abs(p.u) <= span + 1e-9:
+        if p.history == 1 and (span is None or abs(p.u) <= span + 1e-9):
             groups.setdefault((p.y, p.state), []).append(p)
     out = {}
     for key, g in groups.items():
@@ -126,3 +138,34 @@ def worst_bend(groups):
     if not any(y > 0 for y, _ in chosen) or not any(y < 0 for y, _ in chosen):
         raise RecordError("the points do not hold both decisions at the states they reach")
     return max(float(np.max(np.abs(b))) for _, b, _ in chosen.values())
+
+
+# ---- memory of the decision before -----------------------------------------------------------
+def history_terms(pts):
+    """Input-referred change of each test clock's step when the clock before it took the other
+    decision, V: {(y, state): (u array, term array, slope)}, divided by the slope of the
+    same-history line."""
+    same, other = {}, {}
+    for p in pts:
+        (same if p.history == 1 else other).setdefault((p.y, p.state), {})[p.u] = p
+    out = {}
+    for key, g in same.items():
+        if key not in other:
+            continue
+        u = np.array(sorted(g))
+        if not np.allclose(u, sorted(other[key])):
+            raise RecordError(f"decision {key[0]}, state {key[1]}: the histories' levels differ")
+        step = np.array([g[v].step for v in u])
+        slope = np.polyfit(u, step, 1)[0]
+        change = np.array([other[key][v].step - g[v].step for v in u])
+        out[key] = (u, change / slope, slope)
+    if not out:
+        raise RecordError("no test clock was run after both histories")
+    return out
+
+
+def term_shape(u, term):
+    """A history term's mean, odd and even parts about u = 0, V: (mean, odd slope per V,
+    even curvature per V^2), from a least-squares parabola."""
+    c2, c1, c0 = np.polyfit(u, term, 2)
+    return float(c0 + c2 * np.mean(u * u)), float(c1), float(c2)

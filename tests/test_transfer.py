@@ -2,6 +2,7 @@
 # test_transfer.py     Tests of the transfer bench's reading and the model's table
 # ----------------------------------------------------------------------------------------------
 import os
+import re
 
 import numpy as np
 import pytest
@@ -13,13 +14,16 @@ from bomaz.sndr import coherent_bin, sndr
 LEVELS = [-0.35, -0.175, 0.0, 0.175, 0.35]
 
 
-def log_text(y, state, bend_v, levels=LEVELS, a1=0.25, x_before=0.01):
-    """A transfer run's log: X1 steps a1 (u - y Vref) plus a1 times bend_v(u)."""
+def log_text(y, state, bend_v, levels=LEVELS, a1=0.25, x_before=0.01, memory_v=None):
+    """A transfer run's log: X1 steps a1 (u - y Vref) plus a1 times bend_v(u); with memory_v,
+    a second history whose steps add a1 times memory_v(u)."""
     lines = ["Circuit: Bomaz transfer", "Reference value :  1.0e-09"]
-    for u in levels:
-        step = a1 * (u - y * transfer.VREF + bend_v(u))
-        az, end3 = 0.49, 0.49 + x_before
-        lines.append(f"point {u} {az:.9f} {end3:.9f} {az:.9f} {end3 + step:.9f}")
+    histories = [(1, lambda u: 0.0)] + ([(-1, memory_v)] if memory_v else [])
+    for h, extra in histories:
+        for u in levels:
+            step = a1 * (u - y * transfer.VREF + bend_v(u) + extra(u))
+            az, end3 = 0.49, 0.49 + x_before
+            lines.append(f"point {h} {u} {az:.9f} {end3:.9f} {az:.9f} {end3 + step:.9f}")
     return "\n".join(lines)
 
 
@@ -51,7 +55,7 @@ def test_missing_level_is_refused():
 
 def test_garbled_point_is_refused():
     with pytest.raises(RecordError, match="unparsed"):
-        transfer.points("point 0.1 0.49 0.5\n", 1, 0.0, LEVELS)
+        transfer.points("point 1 0.1 0.49 0.5\n", 1, 0.0, LEVELS)
 
 
 # ---- bend ------------------------------------------------------------------------------------
@@ -94,14 +98,16 @@ def capacitors():
                 cvg2=0.7e-12)
 
 
-def table_from(bend_v, inverter=None):
+def table_from(bend_v, inverter=None, memory_v=None):
     inverter = inverter or model.Inverter.ideal()
+    histories = (1, -1) if memory_v else (1,)
     pts = []
     for y in (1, -1):
         for state in (-0.16, 0.0, 0.16):
             text = log_text(y, state, bend_v, levels=list(np.linspace(-0.35, 0.35, 9)),
-                            x_before=state)
-            pts += transfer.points(text, y, state, list(np.linspace(-0.35, 0.35, 9)))
+                            x_before=state, memory_v=memory_v)
+            pts += transfer.points(text, y, state, list(np.linspace(-0.35, 0.35, 9)),
+                                   histories)
     c = capacitors()
     return model.transfer_from_points(pts, model.Integrator(inverter, c["ci1"], c["cvg1"]),
                                       c["cs1"])
@@ -228,7 +234,7 @@ def test_worst_bend_finds_the_largest_in_any_reached_group(where):
 def test_model_runs_take_their_own_levels(tmp_path):
     lines = blocks.model_transfer_lines([0.0875, -0.175])
     assert lines["foreach u"] == "foreach u -0.175 0.0875"
-    assert blocks.model_transfer_lines() == {}
+    assert "foreach u" not in blocks.model_transfer_lines()
     for folder, y, state in blocks.transfer_runs(str(tmp_path)):
         os.makedirs(folder)
         with open(os.path.join(folder, "transfer.log"), "w") as f:
@@ -237,3 +243,70 @@ def test_model_runs_take_their_own_levels(tmp_path):
     assert len(pts) == 2 * 2 * len(transfer.STATES)
     with pytest.raises(RecordError, match="expected"):
         blocks.transfer_points(str(tmp_path))
+
+
+# ---- memory of the decision before -----------------------------------------------------------
+def test_deck_runs_one_history_unless_told():
+    deck = open(blocks.TRANSFER_DECK).read()
+    assert re.search(r"^\s*foreach h 1\s*$", deck, re.M)
+    assert blocks.model_transfer_lines()["foreach h"] == "foreach h 1 -1"
+
+
+def test_points_read_both_histories():
+    text = log_text(1, 0.0, parabola(0.0), memory_v=lambda u: 1e-3)
+    pts = transfer.points(text, 1, 0.0, LEVELS, (1, -1))
+    assert sorted({p.history for p in pts}) == [-1, 1]
+    assert len(pts) == 2 * len(LEVELS)
+
+
+def test_missing_history_is_refused():
+    with pytest.raises(RecordError, match="history -1"):
+        transfer.points(log_text(1, 0.0, parabola(0.0)), 1, 0.0, LEVELS, (1, -1))
+
+
+def test_history_term_reads_input_referred_with_its_shape():
+    pts = transfer.points(log_text(1, 0.0, parabola(0.0), memory_v=lambda u: 0.2e-3 + 4e-3 * u * u),
+                          1, 0.0, LEVELS, (1, -1))
+    u, term, slope = transfer.history_terms(pts)[(1, 0.0)]
+    assert slope == pytest.approx(0.25)
+    assert term == pytest.approx(0.2e-3 + 4e-3 * u * u, abs=1e-9)
+    mean, odd, even = transfer.term_shape(u, term)
+    assert odd == pytest.approx(0.0, abs=1e-9)
+    assert even == pytest.approx(4e-3, rel=1e-6)
+
+
+def test_bend_ignores_the_other_history():
+    text = log_text(1, 0.0, parabola(0.0), memory_v=parabola(1e-3))
+    both = transfer.bends(transfer.points(text, 1, 0.0, LEVELS, (1, -1)))
+    assert np.max(np.abs(both[(1, 0.0)][1])) < 1e-9
+
+
+def test_table_without_memory_gives_the_same_loop():
+    plain = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                             transfer=table_from(lambda u: 0.0), **capacitors())
+    tabled = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                              transfer=table_from(lambda u: 0.0, memory_v=lambda u: 0.0),
+                              **capacitors())
+    assert tabled.transfer.change_table is not None
+    u = tone(4096)
+    assert np.array_equal(model.simulate(plain, u).bits, model.simulate(tabled, u).bits)
+
+
+def test_change_table_is_read_only_after_a_change_of_decision():
+    table = table_from(lambda u: 0.0, memory_v=lambda u: 1e-3)
+    assert table.input(0.1, 1.0, 0.0, 1.0) == pytest.approx(0.1 - 0.35, abs=1e-9)
+    assert table.input(0.1, 1.0, 0.0) == pytest.approx(0.1 - 0.35, abs=1e-9)
+    assert table.input(0.1, 1.0, 0.0, -1.0) == pytest.approx(0.1 - 0.35 + 1e-3, abs=1e-9)
+
+
+def test_even_memory_raises_the_second_harmonic():
+    f = coherent_bin(2 ** 16, model.FS_HZ, 1e3) * model.FS_HZ / 2 ** 16
+    h2 = []
+    for amplitude in (0.0, 1e-3):
+        p = model.Parameters(int1=model.Inverter.ideal(), int2=model.Inverter.ideal(),
+                             transfer=table_from(lambda u: 0.0, memory_v=parabola(amplitude)),
+                             **capacitors())
+        r = sndr(model.simulate(p, tone()).bits, tone_hz=f)
+        k = int(round(2 * f / r.bin_hz))
+        h2.append(float(np.sum(r.power[k - 3:k + 4])) / r.signal_power)
+    assert h2[1] > 10 * h2[0]
