@@ -20,6 +20,9 @@ LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv"
 LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 MODEL_HISTORIES = (1, -1)                # the model's table after both decisions before
+# The model's table at ten times the bend bench's reltol, to pay for its second history:
+# at slow it moved x1's step by at most 6 uV and the history term by at most 4 uV.
+MODEL_TRANSFER_OPTIONS = ".options reltol=1e-4 vntol=1e-7"
 
 
 def block_jobs(run_dir, header, netlist, levels=None):
@@ -34,9 +37,10 @@ def block_jobs(run_dir, header, netlist, levels=None):
 
 
 def model_transfer_lines(levels=None):
-    """The transfer deck's lines that the model's own runs replace: both histories, and its
-    levels, if given."""
+    """The transfer deck's lines that the model's own runs replace: both histories at the
+    model's tolerance, and its levels, if given."""
     lines = dict(transfer.history_line(MODEL_HISTORIES))
+    lines[".options reltol"] = MODEL_TRANSFER_OPTIONS
     if levels is not None:
         lines["foreach u"] = "foreach u " + " ".join(f"{u:g}" for u in sorted(levels))
     return lines

@@ -252,6 +252,15 @@ def test_deck_runs_one_history_unless_told():
     assert blocks.model_transfer_lines()["foreach h"] == "foreach h 1 -1"
 
 
+def test_model_table_runs_at_its_own_tolerance():
+    deck = open(blocks.TRANSFER_DECK).read()
+    assert re.search(r"^\.options reltol=1e-5 ", deck, re.M)
+    job = blocks.transfer_jobs("/tmp/run", blocks.TRANSFER_DECK, blocks.TRANSFER_DECK,
+                               blocks.model_transfer_lines())[0][0]
+    assert blocks.MODEL_TRANSFER_OPTIONS in job and "reltol=1e-5" not in job
+    assert "foreach h 1 -1" in job
+
+
 def test_points_read_both_histories():
     text = log_text(1, 0.0, parabola(0.0), memory_v=lambda u: 1e-3)
     pts = transfer.points(text, 1, 0.0, LEVELS, (1, -1))
