@@ -87,6 +87,12 @@ def main():
     print(f"distortion_dbc = {distortion_dbc:.2f}")
     print(f"x1_peak_v = {np.max(np.abs(quiet_run.x1)):.4f}")
     print(f"x2_peak_v = {np.max(np.abs(quiet_run.x2)):.4f}")
+    # int1's memory of the decision before, input-referred at X1 = 0: its mean over the
+    # levels, and its spread about that mean
+    memory = [y * p.transfer.memory(y, 0.0) for y in (1.0, -1.0)]
+    spread = max(float(np.ptp(m)) for m in memory)
+    print(f"memory_mv = {1e3 * np.mean(memory):.4f}")
+    print(f"memory_spread_mv = {1e3 * spread:.4f}")
     print(f"leak1 = {p.injection[1]:.5f}")
     print(f"drift1_mv = {1e3 * p.injection[0]:.4f}")
     print("note: the inverter noise term is an estimate (white .noise floor times each "

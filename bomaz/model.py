@@ -119,6 +119,12 @@ class Transfer:
         q = [lookup(self._u, row, u) for row in rows]
         return lookup(xs, q, X1) if len(xs) > 1 else q[0]
 
+    def memory(self, y, X1):
+        """q after a change of decision less q after the same decision, over the levels, V."""
+        if self._qc is None:
+            raise ModelError("transfer table holds one history only")
+        return np.array([self.input(u, y, X1, -y) - self.input(u, y, X1, y) for u in self._u])
+
     def bend(self, y):
         """Each state's q less its own straight line over u, V (state by level)."""
         u = np.asarray(self._u)

@@ -319,3 +319,11 @@ def test_even_memory_raises_the_second_harmonic():
         k = int(round(2 * f / r.bin_hz))
         h2.append(float(np.sum(r.power[k - 3:k + 4])) / r.signal_power)
     assert h2[1] > 10 * h2[0]
+
+
+def test_memory_reads_the_change_table_less_the_same():
+    table = table_from(lambda u: 0.0, memory_v=lambda u: 1e-3 + 2e-3 * u * u)
+    u = np.linspace(-0.35, 0.35, 9)
+    assert table.memory(1.0, 0.0) == pytest.approx(1e-3 + 2e-3 * u * u, abs=1e-8)
+    with pytest.raises(model.ModelError, match="one history"):
+        table_from(lambda u: 0.0).memory(1.0, 0.0)
