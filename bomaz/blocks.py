@@ -21,7 +21,7 @@ LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its 
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 MODEL_HISTORIES = (1, -1)                # the model's table after both decisions before
 # The model's table at ten times the bend bench's reltol, to pay for its second history:
-# at slow it moved x1's step by at most 6 uV and the history term by at most 4 uV.
+# at slow it moved x1's step by at most 7 uV and the memory term by at most 5 uV.
 MODEL_TRANSFER_OPTIONS = ".options reltol=1e-4 vntol=1e-7"
 
 

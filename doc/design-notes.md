@@ -375,6 +375,16 @@ extracted cell. The model (the next step of work) must carry it.
     later, and its figures moved with the circuit, not erratically (1.40 / 1.06 / 1.63 mV
     against 1.42 / 1.09 / 1.47 mV before the mend); the gain deck's 10 GOhm would serve there too.
 
+### 4.9 The second harmonic at slow (review finding R25)
+
+63. **int1's step after a change of decision differed by 2.9 mV of X1 from its step after
+    the same decision** at slow (11.5 mV input-referred, section 7), which the transfer bench
+    could not see: it always preceded the test clock by a clock of the test decision. Cause:
+    9.8 fF of wiring between Cs1's plate (cs) and Ci1's plate (f1) in the drawn cell. f1
+    floats through p1 while cs jumps from the last clock's reference to vin, so Ci1 takes
+    9.8 fF times that jump. Not mended in the layout (section 7.4); the model's table now
+    holds the step after both histories, so the model carries it.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
@@ -513,3 +523,97 @@ row's attempt was the same mend: before it the model gave 72.93 dB at fast with 
 noise at -76.1 dBc (commit fbc4ac7), and with int1's higher gm at fast (109.7 against 72.2 uS)
 its noise estimate fell to -78.4 dBc. The model of that earlier run never saw the bend, so its
 figures are not a like-for-like comparison.
+
+## 7. The second harmonic at slow (review finding R25)
+
+### 7.1 The transfer bench after either decision
+
+The transfer deck's clock 3, the clock before the test clock, now takes the decision yq times
+the deck parameter `history` (+1 the same decision as the test clock, -1 the other), with
+u = y Vref as before, so X1 hardly moves in it. The deck's own loop runs `history` = 1 alone,
+so the bend row's runs are unchanged (the same figures to the 1 uV that the log prints, at
+slow). The model's own runs of the deck (model, agreement and spectrum benches) run both
+histories. The memory term is the test clock's step after -1 less its step after +1, divided by
+the slope of the +1 line over u, as the bend is.
+
+### 7.2 The memory term
+
+The table below gives the term input-referred at slow, on the deck's seven levels, at the
+states that each decision reaches. Its mean, odd and even parts are those of a least-squares
+parabola over u. Clock 3 after a change of decision ends 2.9 to 3.2 mV of X1 away from clock 3
+after the same decision, and the test clock makes up the same amount.
+
+| Decision, X1 before | At u = 0 | Over the levels | Odd part | Even part |
+|---|---|---|---|---|
+| +1, 0 | +11.42 mV | +11.39 to +11.63 mV | +0.33 mV/V | +0.53 mV/V^2 |
+| +1, +0.16 V | +11.54 mV | +11.47 to +11.77 mV | +0.42 mV/V | +0.61 mV/V^2 |
+| -1, 0 | -11.42 mV | -11.62 to -11.40 mV | -0.30 mV/V | -0.46 mV/V^2 |
+| -1, -0.16 V | -11.32 mV | -11.51 to -11.32 mV | -0.24 mV/V | -0.45 mV/V^2 |
+
+The term changes sign with the decision, and what is common to the two decisions is under
+0.02 mV at the mean, 0.02 mV/V odd and 0.04 mV/V^2 even. In the loop, y[n] times a constant
+taken only when y[n-1] differs is (y[n] - y[n-1])/2 times that constant: a first difference of
+the bitstream that the feedback DAC adds to itself, which is linear. Only its small shape over u
+can add distortion. (Transfer deck at slow with both histories, reltol 1e-5, on the netlist of
+the sign-off's model run at commit fdc7c4c; development run.)
+
+### 7.3 Source
+
+Each trial below changes one thing in a copy of the deck or of the netlist at slow and runs the
+test clock from X1 = 0 at u = -0.35, 0 and +0.35 V after both histories, at reltol 1e-4. The
+table gives the memory term's mean over those levels.
+
+| Trial | q = 1 | q = 0 |
+|---|---|---|
+| As drawn | +11.480 mV | -11.481 mV |
+| Ideal references (0 Ohm in place of 1 kOhm) | +11.474 mV | -11.480 mV |
+| Ideal bias (vbn 0.4636, vbp 0.3547, vtrip 0.4913 V from sources) | +11.750 mV | -11.738 mV |
+| x1's load switch ideal (10 Ohm, no charge) | +11.487 mV | -11.499 mV |
+| DAC's d1 switches ideal | +11.475 mV | -11.478 mV |
+| vin switch ideal | +11.495 mV | -11.497 mV |
+| d2's reference switches removed | +11.480 mV | -11.484 mV |
+| Ci1's switch ideal | +11.515 mV | -11.516 mV |
+| Extracted 9.76 fF between cs and f1 removed | -0.237 mV | +0.222 mV |
+
+None of the references, the bias, the DAC or the switches carries the memory; the coupling
+between Cs1's and Ci1's bottom plates carries all of it. Through p1 the Ci1 switch is open and
+f1 floats on Ci1, while cs is pulled from the last clock's reference to vin, a jump of
+u[n] - Vref y[n-1]. The coupling moves Ci1's charge by 9.76 fF times that jump, and p2 does not
+give it back because f1 is then held by x1. Between the two histories the jump differs by
+2 Vref, 0.7 V, so X1 differs by 9.76 fF / 2.2 pF x 0.7 V = 3.1 mV (2.9 mV measured). The
+schematic has no such capacitor, and the waveforms show it: cs is within 20 uV of vin at p1's
+end after either decision, and vg within 50 uV of its trip point, while f1 - vg moves by
+-2.0 mV after the same decision and +1.0 mV after the other through that p1.
+
+### 7.4 Mend, for the layout
+
+The mend is in int1's layout, which is not redrawn here. In layout/bomaz_int1.py the cs and f1
+bottom-plate nets run side by side twice: as Metal3 tracks 0.8 um apart in the gap under the
+array's middle row (`ty = gap_bottom(r) + 0.5 + 0.8 * index`, cs and f1 both in row 2), and as
+the last two Metal4 risers beside the array (`RISERS = [..., 'f1', 'cs']`, 2.5 um pitch), each
+the array's height. The change: put vg's riser between them (`['cx', 'vss', 'f1', 'vg', 'cs']`)
+and a vss Metal3 track between the two tracks of row 2. vg's coupling to either plate only adds
+to Cs1 or Ci1. The extracted cs-f1 capacitance should fall below 0.2 fF, which leaves the
+memory term at the 0.23 mV that the trial without it left. The extracted share of each route was
+not measured.
+
+### 7.5 The model's table after both histories
+
+The model's table now holds q(u, y, X1) after a clock of the same decision and after one of the
+other, and the loop reads the second when y[n-1] differs from y[n]. Both come from the same six
+runs of the deck, each with both histories, so the runs are not more in number but twice as
+long. To pay for that, the model's runs use reltol 1e-4 in place of the bend row's 1e-5. The
+comparison at slow over all six runs, both histories and seven levels:
+
+| Figure | reltol 1e-5 | reltol 1e-4 |
+|---|---|---|
+| One run, 14 transients | 294 to 315 s (two runs at once) | 122 to 196 s |
+| Largest change of x1's step | | 7 uV |
+| Largest change of the step's bend | | 3.4 uV |
+| Largest change of the memory term | | 5 uV of x1 |
+| Model, 2^16 clocks at -10 dBFS: H2 after both histories | -79.0 dBc | -78.4 dBc |
+| Model, DC even part | -0.00019 FS | -0.00020 FS |
+
+The 1e-5 runs shared the machine with one more run of the deck than the 1e-4 runs did, so their
+times are not like for like. One model run before this change took 7 transients at 1e-5 in
+about 150 s, so the model's table costs about 15 % more processor time than before.
