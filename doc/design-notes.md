@@ -410,6 +410,15 @@ extracted cell. The model (the next step of work) must carry it.
     9.8 fF times that jump. Not mended in the layout (section 8.4); the model's table now
     holds the step after both histories, so the model carries it.
 
+69. **Long runs of the core stopped on the ibias pin and on the benches' mirror gate (review
+    finding R21).** Cause: the pin sat on a few fF between the reference's drain and the series
+    pd switch, a node that the solver could not hold. Fix: the pin lands on the reference diode
+    (nr, held by XCr), with the pd switch in the common source of the diode and its mirror; the
+    benches' reference drives its output gate through a unity buffer, with 50 fF on the pin.
+    Development runs at slow then ran to their end (1038 clocks at 0 and +0.5 FS, sinc3 densities
+    -0.00250 and +0.49524 FS; 1214 clocks of a tone). The spectrum bench rewrites its record every
+    256 clocks.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
