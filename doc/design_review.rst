@@ -10,7 +10,8 @@ Bomaz design review: findings and tests
 ===========
 
 Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut,
-and R15 to R20 from the review of the built specification and of the plan beyond it.
+R15 to R20 from the review of the built specification and of the plan beyond it, and R21 to
+R25 from the review of int1's mend and of the long runs.
 The table below gives each failing case with its severity, the fix (or the reason for none), the
 test or run that covers it, and the result now. Figures are from the run named in the README's
 results table unless a cell names another (`.ci/run` on a clean clone at commit d1a1ce8, int1 extracted). tt, slow and fast are the locked corners.
@@ -173,6 +174,46 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
        of the next leaves. The transfer runs of this step lengthen CI further
      - `.ci/run` time in the README
      - 3122 s at commit d1a1ce8 (README); the model bench alone ran more than 20 minutes a corner
+
+   * - R21
+     - Long runs of the core stop on the ibias pin and on the benches' mirror
+     - major
+     - The pin lands on the reference diode, the pd switch in the common source of the diode and
+       its mirror; the benches' mirror gate buffered, 50 fF on the pin; the spectrum bench
+       rewrites its record every 256 clocks
+     - Long DC and tone runs of the core at slow (development runs); `make spectrum`
+     - At slow 1038 clocks at 0 and +0.5 FS and 1214 clocks of a tone ran to their end (design
+       notes, failure 69); tt, fast and `make spectrum` not run: pending (spectrum_r16)
+   * - R22
+     - vbp and vbn are kicked at every phase edge
+     - major
+     - Open: larger decoupling cuts the error in proportion but slows the start from pd
+     - biasload (project rows bias_vbn_error and bias_vbp_error, every corner)
+     - 0.38 to 0.63 mV against 0.010 and 0.031 mV (signoff sim on commit 73fa399): missed,
+       pending, trials in the design notes (failures 63 to 67, section 7)
+   * - R23
+     - The crossing figures predate int1's mend
+     - major
+     - Open: `make crossings` now runs the model and agreement benches too
+     - make crossings
+     - Not rerun on the present circuit; gain at 1.08 V, 85 C gives int1 0.158 to 0.196 V of
+       range against 0.24 V (development runs at commit 617f8ce): pending (crossings_r23)
+   * - R24
+     - CI's processor time doubled with the transfer runs
+     - major
+     - The model's table runs at reltol 1e-4, with the comparison against 1e-5 recorded (design
+       notes, section 8.5)
+     - `.ci/run` time
+     - Not measured on a clean clone of this change
+   * - R25
+     - At slow the transistors show a second harmonic that the model does not carry
+     - critical
+     - The transfer bench takes the previous decision; the model's table holds both histories
+     - transfer with history; model bench (memory_mv)
+     - int1's memory of the previous decision is 11.5 mV input-referred at slow, from 9.8 fF of
+       extracted cs-f1 coupling (design notes, section 8); with it the model gives H2 -78.4 dBc
+       at slow against the transistors' -70.4 dBc, so the source of the slow H2 is still
+       unknown: pending (sndr_slow_r25)
 
 2. Changes since the review
 ===========================
