@@ -104,6 +104,11 @@ figures with their conditions.
 | bomaz_int1 area | layout | 14 141 um2 | | | printed |
 | Macro area | estimate from the cells' devices and capacitors | about 25 500 um2 | | | printed |
 
+The slow SNDR above rests on a model that a transistor spectrum contradicts: the design
+review's run of the analog core at commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS,
+against the model's 78.54 dB on the same record. Its source is not yet found (signoff/pending,
+sndr_slow_r25; design notes, section 8).
+
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From
 column says. bomaz.toml ended SIGNOFF OPEN, with int1's bend row and the parts not built yet
