@@ -183,7 +183,9 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
        rewrites its record every 256 clocks
      - Long DC and tone runs of the core at slow (development runs); `make spectrum`
      - At slow 1038 clocks at 0 and +0.5 FS and 1214 clocks of a tone ran to their end (design
-       notes, failure 69); tt, fast and `make spectrum` not run: pending (spectrum_r16)
+       notes, failure 69), but a run at -0.5 FS stopped at clock 376 on ibias (failure 70);
+       `make spectrum` was started at commit d861676 and stopped before its end for lack of
+       time: open, pending (spectrum_r16)
    * - R22
      - vbp and vbn are kicked at every phase edge
      - major
@@ -204,16 +206,21 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - The model's table runs at reltol 1e-4, with the comparison against 1e-5 recorded (design
        notes, section 8.5)
      - `.ci/run` time
-     - Not measured on a clean clone of this change
+     - 3339 s for the landing of commit d861676 (the issue tracker's record); this change's
+       time is in the README
    * - R25
      - At slow the transistors show a second harmonic that the model does not carry
      - critical
-     - The transfer bench takes the previous decision; the model's table holds both histories
-     - transfer with history; model bench (memory_mv)
+     - The transfer bench takes the previous decision; the model's table holds both histories.
+       Source located, not mended: int2's C2a on x1
+     - transfer with history; model bench (memory_mv); int1's charge a clock in DC runs of the
+       core against the table, with single changes (development runs, design notes, section 8.7)
      - int1's memory of the previous decision is 11.5 mV input-referred at slow, from 9.8 fF of
-       extracted cs-f1 coupling (design notes, section 8); with it the model gives H2 -78.4 dBc
-       at slow against the transistors' -70.4 dBc, so the source of the slow H2 is still
-       unknown: pending (sndr_slow_r25)
+       extracted cs-f1 coupling; with it the model gives H2 -78.4 dBc at slow against the
+       transistors' -70.4 dBc. In the loop int1's charge departs from the table by an even
+       part of -0.124 mV at 0.5 FS (0.00035 FS), which int2 fed by a buffered x1 cuts to
+       -0.043 mV; the bias, the comparator's kick and int2's auto-zero switch are not the
+       source: open, pending (sndr_slow_r25)
 
 2. Changes since the review
 ===========================

@@ -11,7 +11,8 @@ The whole circuit is built at transistor level and closed over the three corners
 and the first integrator is drawn, DRC- and LVS-clean, and simulated from its extraction. A
 behavioural model with its parameters from block simulations at each corner, among them int1's
 measured per-clock transfer, carries the SNDR row, and agrees with the transistors on the DC
-density; a transistor spectrum to check it (`make spectrum`) has not yet run to its end. The
+density; a transistor spectrum to check it (`make spectrum`) has not yet run to its end, and at
+slow the design review's transistor spectrum contradicts the model (section 3). The
 wake-up sequencer goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
@@ -106,8 +107,9 @@ figures with their conditions.
 
 The slow SNDR above rests on a model that a transistor spectrum contradicts: the design
 review's run of the analog core at commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS,
-against the model's 78.54 dB on the same record. Its source is not yet found (signoff/pending,
-sndr_slow_r25; design notes, section 8).
+against the model's 78.54 dB on the same record. Its source is located but not mended: int2's
+C2a, hard-wired to x1, moves int1's charge in the loop, which the transfer bench's grounded
+0.2 pF does not (signoff/pending, sndr_slow_r25; design notes, section 8.7).
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From

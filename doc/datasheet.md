@@ -197,9 +197,17 @@ runs the same clocks from the same reset at the same corner.
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
 core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
 model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. It ran once, at commit cf989e5, and no corner finished: the slow run stopped at clock 2257
-of 4110 on the benches' reference node, and the tt and fast runs were stopped for lack of time.
-The comparison is still open (design notes, section 6.6).
+band to bin 16), at the transistors' tone phase and at eight others. It ran at commit cf989e5, where the slow run stopped at clock 2257 of 4110 on the benches'
+reference node, and again at commit d861676, where all three corners were stopped near clock
+1170 for lack of time (about 3.5 s a clock on one core). No corner has finished, and the
+comparison is still open (design notes, section 6.6).
+
+At slow the model and the transistors disagree. The design review's run of the analog core at
+commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS, against the model's 78.54 dB on the
+same record, so the slow SNDR row rests on a model that the transistor spectrum contradicts.
+int1's per-clock charge in the converting core differs from the transfer bench's, because int2's
+C2a on x1 acts on int1 in the loop and the bench loads x1 with a grounded capacitor; the
+correction is not yet in the model or the circuit (design notes, section 8.7).
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

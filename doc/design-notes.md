@@ -419,6 +419,19 @@ extracted cell. The model (the next step of work) must carry it.
     -0.00250 and +0.49524 FS; 1214 clocks of a tone). The spectrum bench rewrites its record every
     256 clocks.
 
+70. **A DC run of the core at -0.5 FS stopped at clock 376 of 1038 at slow** ('timestep too
+    small', node ibias; development run on commit d861676, the benches' buffered mirror and
+    50 fF on the pin). The runs at 0 and +0.5 FS passed clock 512 and were stopped there. The
+    pin's mend of failure 69 is therefore not enough for every long run (R21 stays open).
+71. **int2's auto-zero switch at 4 um halves made int1's error in the loop larger**, not smaller
+    (section 8.7, trial 'int2 auto-zero switch 4 um'). Not kept.
+72. **The transfer deck with int2 itself as x1's load overshot the transistors.** With int2 in
+    place of the grounded 0.2 pF, the model's table at slow gave H2 -66.5 to -66.8 dBc on the
+    review's record (-10 dBFS, bin 5 of 4096, three phases) and -66.7 dBc on 2^16 clocks, and a
+    DC even part of -0.00117 FS, against the transistors' -70.4 dBc and -0.00059 FS (the table
+    as committed: -78.7 to -80.4 dBc, -0.00019 FS). int2 without the comparator beside it is
+    not the loop's neighbourhood either (section 8.7). Not kept.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
@@ -706,3 +719,55 @@ comparison at slow over all six runs, both histories and seven levels:
 The 1e-5 runs shared the machine with one more run of the deck than the 1e-4 runs did, so their
 times are not like for like. One model run before this change took 7 transients at 1e-5 in
 about 150 s, so the model's table costs about 15 % more processor time than before.
+
+### 8.6 What the memory term does not explain
+
+The memory term is not the slow second harmonic. The model with both histories in its table
+gives, at slow, H2 -78.4 dBc on 2^16 clocks at -10 dBFS and an SNDR of 76.89 dB (76.75 dB at tt), and a
+DC even part d(+x) + d(-x) - 2 d(0) of -0.00020 FS at x = 0.5 FS; the transistors gave H2
+-70.4 dBc and -0.00059 FS (development runs at commit c4276f6 against the design review's
+figures). Redrawing the cs and f1 routes (section 8.4) would remove a linear term only. The
+source of the rest is traced in section 8.7.
+
+### 8.7 int1's charge in the loop
+
+The core ran at slow at -0.5, 0 and +0.5 FS from reset (the agreement deck, reltol 1e-4, on the
+netlists of the slow spectrum run at commit d861676), saving x1, vg1 and d1. For each clock the
+charge that int1 took is read as the model's table defines it: the model's own step inverted
+between X1 before and after the clock (x1 2 ns before each clk edge, the decision from d1 in
+p2). The residual r is that charge less the table's q at the same input, decision, decision
+before and X1, input-referred. Its mean at each input is what the model misses at DC, and its
+even part r(+0.5) + r(-0.5) - 2 r(0) is what moves the DC density's even part: -0.124 mV on the
+core as drawn, 0.00035 FS, against the 0.00039 FS between the review's transistors (-0.00059
+FS) and the model with both histories (-0.00020 FS). Each trial changes one thing in a copy of
+the core's deck and reads the first 120 clocks after reset's release at each input. The slope is
+r's straight line over the clock's step u - Vref y.
+
+| Trial | r at -0.5 / 0 / +0.5 FS | Even part | r rms | Slope on the step |
+|---|---|---|---|---|
+| Core as drawn | +0.163 / +0.119 / -0.050 mV | -0.124 mV | 0.30 to 0.68 mV | -2.0 to -0.9 mV/V |
+| int2 and comparator on a bias block of their own | +0.184 / +0.122 / -0.070 mV | -0.130 mV | 0.29 to 0.70 mV | -2.1 to -0.8 mV/V |
+| Ideal bias (sources at the rest values) | +0.069 / +0.108 / +0.021 mV | -0.128 mV | 0.13 to 0.48 mV | -1.3 to -0.2 mV/V |
+| int2's auto-zero switch 4 um | -0.174 / -0.188 / -0.327 mV | -0.124 mV | 0.57 to 0.90 mV | -2.8 to -1.5 mV/V |
+| Comparator reads x2 through an ideal buffer | +0.157 / +0.115 / -0.049 mV | -0.122 mV | 0.29 to 0.72 mV | -2.2 to -0.9 mV/V |
+| int2 reads x1 through an ideal buffer, 0.2 pF to ground on x1 | +0.015 / +0.023 / -0.013 mV | -0.043 mV | 0.08 to 0.12 mV | -0.3 to -0.2 mV/V |
+| int2's C2a on x1 in p2, on a buffered copy of x1 in p1 (ideal switches) | +0.003 / -0.096 / -0.131 mV | +0.065 mV | 0.35 to 0.84 mV | -2.4 to -1.0 mV/V |
+
+The last trial's run at -0.5 FS stopped at clock 55 on its ideal switch, so its first column holds 47 clocks.
+
+In the loop int1's steps are 0.1 to 0.2 % smaller than in the transfer deck, and the even part
+comes with them. Only cutting the path from int2's summing node to x1 through C2a removes both;
+cutting it in p1 alone leaves the spread and the slope, so the step's shortfall comes in p2:
+the transfer deck loads x1 with a grounded 0.2 pF, where the loop has C2a into int2's summing
+node, which moves while int2 integrates in p1 and while it auto-zeros in p2. The comparator's
+kick and the bias lines shared with int2 and the comparator are not the source; the ideal bias
+lowers the spread but leaves the even part. At p1's end, when int1's auto-zero has just opened,
+vg1 sits 0.19 mV apart between the clock's two decisions in the core as drawn (486.52 and
+486.33 mV at 0 FS, means over the clocks of each decision) and 0.02 mV apart with x1 buffered.
+
+Status: the source is located (int2's C2a on x1), not mended. The transfer deck with int2 in it
+overshot the transistors (failure 72), so the model keeps its present table and the slow SNDR
+row still rests on a model that the transistors contradict. Open, for the next attempt: C2a's
+x1 plate switched, sampling x1 in p2 and held at a quiet level in p1, so that int2's settling
+never reaches int1's auto-zero; and a transfer deck with int2 and the comparator at the states
+that the loop visits, so that the model carries what is left.
