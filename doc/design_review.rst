@@ -206,8 +206,9 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - The model's table runs at reltol 1e-4, with the comparison against 1e-5 recorded (design
        notes, section 8.5)
      - `.ci/run` time
-     - 3339 s for the landing of commit d861676 (the issue tracker's record); this change's
-       time is in the README
+     - 3339 s for the landing of commit d861676 (the issue tracker's record); 6161 s and red on
+       a clean clone at commit 491590b, three tt benches past their time limits (design notes,
+       failure 73): open
    * - R25
      - At slow the transistors show a second harmonic that the model does not carry
      - critical

@@ -167,6 +167,14 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
+clean clone at commit 491590b, it ran in 6161 s and was red: signoff/bomaz.toml ended SIGNOFF
+FAIL because three benches at tt did not finish inside their time limits while the sign-off ran
+every bench and corner at once (the modulator transient after 40 minutes, the agreement bench
+after 40, the transfer bench after 20), so power, wakeup, dc_density, typical_density, both
+agreement rows and the bend row had no tt value; every other row had its figure (the SNDR
+row on the model 76.47 / 77.29 / 74.44 dB at tt / slow / fast), and signoff/int1.toml ended
+SIGNOFF PASS. The landing of commit d861676, on the same circuits, passed in 3339 s (the issue
+tracker's record); the figures in section 3 are still those of the run at d1a1ce8. Earlier, from a
 clean clone at commit d1a1ce8, it ran in 3122 s (52 minutes), green, ending SIGNOFF OPEN for signoff/bomaz.toml (int1's bend row and the parts not built yet stand in signoff/pending, every planted fault caught) and SIGNOFF PASS for signoff/int1.toml. That is over
 the 30-minute aim (review finding R20): int1's transfer runs (six a corner in each of the transfer,
 model and agreement benches, and again in the model fault's runs) share the cores with the

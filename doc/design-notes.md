@@ -432,6 +432,14 @@ extracted cell. The model (the next step of work) must carry it.
     as committed: -78.7 to -80.4 dBc, -0.00019 FS). int2 without the comparator beside it is
     not the loop's neighbourhood either (section 8.7). Not kept.
 
+73. **`.ci/run` on a clean clone at commit 491590b ran 6161 s and was red.** The modulator
+    transient and the agreement bench at tt passed their 40-minute limits and the transfer bench
+    at tt its 20, while every bench and corner of the sign-off ran at once on 8 cores (a load
+    near 30 to 40); the same circuits had passed in 3339 s at commit d861676. Cause: the benches
+    share the cores with a few dozen ngspice runs of the model, agreement and transfer benches,
+    so their times depend on what else runs. Not mended yet: it needs fewer runs at once (for
+    example the model's table made once a corner and shared by the benches that need it).
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
