@@ -197,10 +197,11 @@ runs the same clocks from the same reset at the same corner.
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
 core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
 model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. It ran at commit cf989e5, where the slow run stopped at clock 2257 of 4110 on the benches'
-reference node, and again at commit d861676, where all three corners were stopped near clock
-1170 for lack of time (about 3.5 s a clock on one core). No corner has finished, and the
-comparison is still open (design notes, section 6.6).
+band to bin 16), at the transistors' tone phase and at eight others. It ran at commit cf989e5,
+where the slow run stopped at clock 2257 of 4110 on the benches' reference node, and again at
+commit d861676, where all three corners were stopped near clock 1170 for lack of time (about
+3.5 s a clock on one core). No corner has finished, and the comparison is still open (design
+notes, section 6.6).
 
 At slow the model and the transistors disagree. The design review's run of the analog core at
 commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS, against the model's 78.54 dB on the

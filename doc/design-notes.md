@@ -779,3 +779,6 @@ row still rests on a model that the transistors contradict. Open, for the next a
 x1 plate switched, sampling x1 in p2 and held at a quiet level in p1, so that int2's settling
 never reaches int1's auto-zero; and a transfer deck with int2 and the comparator at the states
 that the loop visits, so that the model carries what is left.
+A first trial of the switched plate (4 um switches, the p1 level from a source at int1's trip
+point) was started at slow and stopped before its first record for lack of time; it has no
+figure.
