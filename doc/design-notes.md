@@ -437,8 +437,14 @@ extracted cell. The model (the next step of work) must carry it.
     at tt its 20, while every bench and corner of the sign-off ran at once on 8 cores (a load
     near 30 to 40); the same circuits had passed in 3339 s at commit d861676. Cause: the benches
     share the cores with a few dozen ngspice runs of the model, agreement and transfer benches,
-    so their times depend on what else runs. Not mended yet: it needs fewer runs at once (for
-    example the model's table made once a corner and shared by the benches that need it).
+    so their times depend on what else runs. Measured alone at tt (signoff sim at commit
+    7125eb2, on an idle machine): the modulator transient takes 37.6 processor-minutes against
+    its 40-minute limit, the transfer bench 36 (6.2 minutes on its six cores) against 20, and
+    the model bench 38 (6.5 minutes). So the limits, not the load alone, were wrong. Fix: each
+    long bench's limit is set from its measured processor time with room for a loaded machine
+    (modulator, model and agreement 90 minutes, transfer 60). The processor time itself is
+    unchanged; cutting it is review finding R24's part of issue 11 (the sequencer through
+    d_cosim in the modulator bench).
 
 ## 5. Planted faults
 
