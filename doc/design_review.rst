@@ -13,8 +13,9 @@ Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of
 R15 to R20 from the review of the built specification and of the plan beyond it, and R21 to
 R25 from the review of int1's mend and of the long runs.
 The table below gives each failing case with its severity, the fix (or the reason for none), the
-test or run that covers it, and the result now. Figures are from the run named in the README's
-results table unless a cell names another (`.ci/run` on a clean clone at commit d1a1ce8, int1 extracted). tt, slow and fast are the locked corners.
+test or run that covers it, and the result now. Figures are from `.ci/run` on a clean clone at
+commit d1a1ce8 (int1 extracted) unless a cell names another; the README's results table gives
+the later run at commit 077aa0c. tt, slow and fast are the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +186,8 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - At slow 1038 clocks at 0 and +0.5 FS and 1214 clocks of a tone ran to their end (design
        notes, failure 69), but a run at -0.5 FS stopped at clock 376 on ibias (failure 70);
        `make spectrum` was started at commit d861676 and stopped before its end for lack of
-       time: open, pending (spectrum_r16)
+       time; a trial of int2 at slow stopped at clock 28 on ibias and passed with 20 fF on the
+       bias's node ns (failure 75, one trajectory): open, pending (spectrum_r16)
    * - R22
      - vbp and vbn are kicked at every phase edge
      - major
@@ -208,7 +210,9 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
      - `.ci/run` time
      - 3339 s for the landing of commit d861676 (the issue tracker's record); 6161 s and red on
        a clean clone at commit 491590b, three tt benches past their time limits (design notes,
-       failure 73): open
+       failure 73); with each long bench's limit set from its measured processor time, 7112 s
+       and green at commit 077aa0c (the modulator transient at tt alone is 37.6
+       processor-minutes): open, far over 30 minutes
    * - R25
      - At slow the transistors show a second harmonic that the model does not carry
      - critical
@@ -221,7 +225,10 @@ results table unless a cell names another (`.ci/run` on a clean clone at commit 
        transistors' -70.4 dBc. In the loop int1's charge departs from the table by an even
        part of -0.124 mV at 0.5 FS (0.00035 FS), which int2 fed by a buffered x1 cuts to
        -0.043 mV; the bias, the comparator's kick and int2's auto-zero switch are not the
-       source: open, pending (sndr_slow_r25)
+       source. C2a's plate on a quiet level in p2 removes int1's step shortfall but leaves the
+       even part (-0.117 mV); int2's capacitors at half their area cut it to -0.005 mV on 126
+       clocks at slow, the candidate mend, not yet in the circuit: open, pending
+       (sndr_slow_r25)
 
 2. Changes since the review
 ===========================

@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 3. Results
 
 Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
-d1a1ce8 (2026-12-24), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
+077aa0c (2026-12-24), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
 The first integrator is simulated from its extracted layout (capacitance only) in every bench
 of both configurations; every other block is a schematic. The offset row takes 30 fixed-seed
 mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; slow is ss,
@@ -77,17 +77,19 @@ figures with their conditions.
 
 | Row (limit) | From | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz (at least 68 dB at the worst corner) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.53 dB | 74.51 dB | met |
-| SNDR, stretch (74 dB) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.53 dB | 74.51 dB | met (stretch) |
-| Model against transistors, DC density at +0.25 FS (at most 0.01 FS) | model, analog core, int1 extracted | 0.0010 | 0.0010 | 0.0014 | met |
-| Model against transistors at -0.5 FS (project row, at most 0.01 FS) | model, analog core, int1 extracted | 0.0010 | 0.0005 | 0.0000 | met |
-| int1's per-clock bend over the tone's levels (project row, at most 0.017 mV) | transfer bench, int1 extracted | 0.048 mV | 0.032 mV | 0.050 mV | missed, pending |
+| SNDR at -6 dBFS, 1 kHz (at least 68 dB at the worst corner) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.29 dB | 74.44 dB | met |
+| SNDR, stretch (74 dB) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.29 dB | 74.44 dB | met (stretch) |
+| Model against transistors, DC density at +0.25 FS (at most 0.01 FS) | model, analog core, int1 extracted | 0.0010 | 0.0005 | 0.0010 | met |
+| Model against transistors at -0.5 FS (project row, at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0000 | 0.0000 | met |
+| int1's per-clock bend over the tone's levels (project row, at most 0.017 mV) | transfer bench, int1 extracted | 0.048 mV | 0.030 mV | 0.051 mV | missed, pending |
+| vbn at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.010 mV) | biasload bench, int1 extracted | 0.381 mV | 0.430 mV | 0.393 mV | missed, pending |
+| vbp at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.031 mV) | biasload bench, int1 extracted | 0.630 mV | 0.586 mV | 0.609 mV | missed, pending |
 | DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | whole macro, int1 extracted | 0.2442 | 0.2471 | 0.2423 | met |
 | typical_density (0.23 to 0.27 FS, tt) | whole macro, int1 extracted | 0.2442 | | | met |
 | Data-valid after enable (at most 32 clocks) | whole macro, int1 extracted | 27 | 27 | 27 | met |
-| Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 24.62 uW | 12.15 uW | 40.88 uW | met at tt (slow and fast printed only) |
-| Power-down vdda current, reference running (at most 1 uA, fast) | whole macro | | | 0.034 uA | met |
-| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.40 mV | 1.06 mV | 1.63 mV | met |
+| Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 24.62 uW | 12.14 uW | 40.88 uW | met at tt (slow and fast printed only) |
+| Power-down vdda current, reference running (at most 1 uA, fast) | whole macro | | | 0.026 uA | met |
+| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.41 mV | 1.07 mV | 1.65 mV | met |
 | First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 111.2 to 111.9 | 104.9 to 106.5 | 123.3 to 123.5 | met |
 | Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 122.9 to 123.2 | 103.4 to 104.5 | 131.5 to 131.8 | met |
 | Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 114.8 / 94.7 | 99.2 / 90.8 | 129.6 / 99.8 | met |
@@ -96,7 +98,7 @@ figures with their conditions.
 | First inverter gm at its trip point (project row, at least 85 uS, slow) | extracted int1 | 116.7 uS | 101.8 uS | 109.7 uS | met at slow |
 | First inverter linear range below / above its trip point (project rows, at least 0.24 V) | extracted int1 | 0.259 / 0.297 V | 0.249 / 0.303 V | 0.278 / 0.259 V | met |
 | Second inverter linear range below / above its trip point (project rows, at least 0.23 V) | schematic | 0.295 / 0.296 V | 0.279 / 0.333 V | 0.313 / 0.265 V | met |
-| int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.354 mV | -0.021 mV | 0.387 mV | met |
+| int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.355 mV | -0.023 mV | 0.389 mV | met |
 | Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.31 mV | -1.04 mV | -1.43 mV | printed |
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
@@ -113,8 +115,9 @@ C2a, hard-wired to x1, moves int1's charge in the loop, which the transfer bench
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From
-column says. bomaz.toml ended SIGNOFF OPEN, with int1's bend row and the parts not built yet
-in signoff/pending, and int1.toml ended SIGNOFF PASS. Every planted fault was caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's size
+column says. bomaz.toml ended SIGNOFF OPEN, with int1's bend row, the two bias rows and the
+parts not built yet in signoff/pending, and int1.toml ended SIGNOFF PASS. Every planted fault
+was caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's size
 fails the model's SNDR, dv one clock early fails the sequencer's bench, the SNDR script's three
 slips fail its tests, and an unwired Ci1 unit fails LVS. The SNDR's inverter-noise term is an
 estimate from `.noise` (datasheet, section 8).
@@ -167,20 +170,17 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
-clean clone at commit 491590b, it ran in 6161 s and was red: signoff/bomaz.toml ended SIGNOFF
-FAIL because three benches at tt did not finish inside their time limits while the sign-off ran
-every bench and corner at once (the modulator transient after 40 minutes, the agreement bench
-after 40, the transfer bench after 20), so power, wakeup, dc_density, typical_density, both
-agreement rows and the bend row had no tt value; every other row had its figure (the SNDR
-row on the model 76.47 / 77.29 / 74.44 dB at tt / slow / fast), and signoff/int1.toml ended
-SIGNOFF PASS. The landing of commit d861676, on the same circuits, passed in 3339 s (the issue
-tracker's record); the figures in section 3 are still those of the run at d1a1ce8. Earlier, from a
-clean clone at commit d1a1ce8, it ran in 3122 s (52 minutes), green, ending SIGNOFF OPEN for signoff/bomaz.toml (int1's bend row and the parts not built yet stand in signoff/pending, every planted fault caught) and SIGNOFF PASS for signoff/int1.toml. That is over
-the 30-minute aim (review finding R20): int1's transfer runs (six a corner in each of the transfer,
-model and agreement benches, and again in the model fault's runs) share the cores with the
-whole-macro transients, and the model bench alone took more than 20 minutes a corner. A clean
-clone at commit 16fdf72, with the same circuits, ran in 2823 s and failed only where the model
-bench reached its 20-minute limit and an SNDR fault's patch no longer applied; d1a1ce8 mends both.
+clean clone at commit 077aa0c, it ran in 7112 s and was green: signoff/bomaz.toml ended SIGNOFF
+OPEN (the rows and parts in signoff/pending, every planted fault caught) and signoff/int1.toml
+SIGNOFF PASS. Development runs of the core at slow shared the machine with it at low priority
+for part of that time. That is far over the 30-minute aim (review findings R20 and R24): the
+whole-macro transient alone takes 37.6 processor-minutes at tt, and int1's transfer runs (six a
+corner in each of the transfer, model and agreement benches, and again in the model fault's
+runs) share the cores with it. The run before, at commit 491590b, was red after 6161 s: the
+modulator transient and the agreement bench at tt passed their 40-minute limits and the
+transfer bench its 20 while every bench and corner ran at once. Commit 077aa0c sets each long
+bench's limit from its measured processor time (design notes, failure 73); the processor time
+itself is unchanged.
 
 ## 6. Repository
 

@@ -446,6 +446,18 @@ extracted cell. The model (the next step of work) must carry it.
     unchanged; cutting it is review finding R24's part of issue 11 (the sequencer through
     d_cosim in the modulator bench).
 
+74. **A 1 um switch between C2a and int2's summing node was too slow at slow.** In the trial
+    with C2a's plate on a quiet level in p2 (section 8.7) x1's auto-zero level at p1's end
+    spread by 0.585 mV against 0.107 mV in the core as drawn, and int1's charge in the loop by
+    0.9 to 2.7 mV. Cause: at 1.08 V and -40 C both halves of a 1 um switch at about 0.49 V sit
+    near threshold, and C2a's whole charge goes through it in p1. Fix, in the trial: 8 um halves
+    for p1 and 4 um for p2.
+75. **The trial with 8 um switches stopped at clock 28 at +0.5 FS at slow** ('timestep too
+    small', node ibias; R21). With the bias's pd switch replaced by 2 kOhm, and separately with
+    20 fF on the common source node ns between the reference diode, its mirror and that switch,
+    the same run passed 126 clocks. One trajectory only: it points at ns, a node of a few fF
+    like the one that failure 69 removed, but does not show it. Not mended.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
@@ -766,6 +778,10 @@ r's straight line over the clock's step u - Vref y.
 | Comparator reads x2 through an ideal buffer | +0.157 / +0.115 / -0.049 mV | -0.122 mV | 0.29 to 0.72 mV | -2.2 to -0.9 mV/V |
 | int2 reads x1 through an ideal buffer, 0.2 pF to ground on x1 | +0.015 / +0.023 / -0.013 mV | -0.043 mV | 0.08 to 0.12 mV | -0.3 to -0.2 mV/V |
 | int2's C2a on x1 in p2, on a buffered copy of x1 in p1 (ideal switches) | +0.003 / -0.096 / -0.131 mV | +0.065 mV | 0.35 to 0.84 mV | -2.4 to -1.0 mV/V |
+| C2a's summing-node plate on an ideal 0.490 V (int2's trip point) in p2, on int2's summing node in p1, 1 um switches | +0.720 / +0.181 / -0.396 mV | -0.038 mV | 0.94 to 2.74 mV | not fitted |
+| The same with switches of 8 um (p1) and 4 um (p2) halves | -0.447 / -0.438 / -0.546 mV | -0.117 mV | 0.14 to 0.24 mV | -0.24 to +0.07 mV/V |
+| int2's inverter at twice its widths | +0.027 / +0.029 / -0.038 mV | -0.069 mV | 0.14 to 0.19 mV | -0.37 to -0.26 mV/V |
+| int2's C2a, C2b and Ci2 at half their area (a2, b2 kept) | +0.012 / -0.036 / -0.089 mV | -0.005 mV | 0.06 to 0.09 mV | -0.11 to -0.08 mV/V |
 
 The last trial's run at -0.5 FS stopped at clock 55 on its ideal switch, so its first column holds 47 clocks.
 
@@ -788,3 +804,30 @@ that the loop visits, so that the model carries what is left.
 A first trial of the switched plate (4 um switches, the p1 level from a source at int1's trip
 point) was started at slow and stopped before its first record for lack of time; it has no
 figure.
+
+The four trials below the buffered one ran at slow on commit 7125eb2, beside the clean-clone CI
+run of commit 077aa0c, each for the first 126 clocks after reset's release. On 126 clocks an
+input's mean scatters by a few hundredths of a millivolt, so an even part below about 0.05 mV
+is not resolved.
+
+- C2a's plate on a quiet level in p2. The plate on int2's summing node moves from int2's side
+  onto an ideal source at int2's trip point for p2 and back for p1. With 1 um switches the p1
+  switch was too slow at slow (failure 74). With 8 um and 4 um the step's shortfall goes (slope
+  -0.24 to +0.07 mV/V) and the spread falls to 0.14 to 0.24 mV, but the even part stays at
+  -0.117 mV and every input moves by about -0.5 mV, a constant. So int2's summing node in p2
+  costs int1 its step, but it is not what bends int1's charge. The +0.5 FS run stopped at clock
+  28 on ibias (failure 75), so that column comes from the same trial with the bias's pd switch
+  as 2 kOhm, and again with 20 fF on its source node; the two gave -0.5457 and -0.5452 mV.
+- int2's inverter at twice its widths (twice its current, about 3.5 uA more at tt): the even
+  part halves to -0.069 mV and the means fall to a few hundredths of a millivolt.
+- int2's three capacitors at half their area, C2a 0.1 pF, C2b 25 fF, Ci2 0.2 pF: the even part
+  (-0.005 mV), the spread (0.06 to 0.09 mV) and the slope (-0.11 to -0.08 mV/V) all fall to or
+  below those of the ideal buffer. int1 then has half the charge to move into int2 and int2 half
+  the charge to settle, so int2's summing node stays closer to its trip point while int1 settles.
+
+The smaller capacitors are the candidate mend. Before it goes into the circuit: the same runs at
+tt and fast and a longer run at slow (started, no figure yet); the transfer deck's stand-in for
+int2 halved with it (0.1 pF on x1, 25 fF on d2), so the model's table follows; int2's kT/C,
+phase margin, linear range and the comparator's kick at half the capacitance; and a 25 fF unit
+for the array of the architecture's section 9.1 (4 + 1 + 8), whose matching sets b2 = a1 a2. None
+of this is done; the circuit and the model are unchanged.
