@@ -825,8 +825,24 @@ is not resolved.
   below those of the ideal buffer. int1 then has half the charge to move into int2 and int2 half
   the charge to settle, so int2's summing node stays closer to its trip point while int1 settles.
 
-The smaller capacitors are the candidate mend. Before it goes into the circuit: the same runs at
-tt and fast and a longer run at slow (started, no figure yet); the transfer deck's stand-in for
+The same 126-clock runs at fast and tt, on the netlists of those corners' spectrum runs at
+commit d861676, with and without the smaller capacitors:
+
+| Corner, trial | r at -0.5 / 0 / +0.5 FS | Even part | r rms | Slope on the step |
+|---|---|---|---|---|
+| fast, core as drawn | -0.048 / -0.226 / -0.381 mV | +0.023 mV | 0.66 to 0.73 mV | -0.79 to -0.67 mV/V |
+| fast, int2's capacitors at half area | -0.057 / -0.220 / -0.366 mV | +0.017 mV | 0.49 to 0.56 mV | +0.13 to +0.21 mV/V |
+| tt, core as drawn | +0.029 / (stopped) / -0.231 mV | | 0.53 to 0.56 mV | -0.82 to -0.64 mV/V |
+| tt, int2's capacitors at half area | +0.022 / (stopped) / -0.194 mV | | 0.34 to 0.37 mV | -0.27 to +0.02 mV/V |
+
+Both 0 FS runs at tt stopped at their operating point ('singular matrix', node p1eb, during
+gmin stepping), with and without the change, so tt has no even part. At fast the even part was
+small before and stays small; at both corners the spread and the step's slope fall with the
+smaller capacitors. What is left at fast is mostly a term in X1 (about 8 mV/V), which the
+model's table does not take from the loop.
+
+The smaller capacitors are the candidate mend. Before it goes into the circuit: a longer run at
+slow (started beside these, no figure yet); the transfer deck's stand-in for
 int2 halved with it (0.1 pF on x1, 25 fF on d2), so the model's table follows; int2's kT/C,
 phase margin, linear range and the comparator's kick at half the capacitance; and a 25 fF unit
 for the array of the architecture's section 9.1 (4 + 1 + 8), whose matching sets b2 = a1 a2. None
