@@ -841,9 +841,12 @@ small before and stays small; at both corners the spread and the step's slope fa
 smaller capacitors. What is left at fast is mostly a term in X1 (about 8 mV/V), which the
 model's table does not take from the loop.
 
-The smaller capacitors are the candidate mend. Before it goes into the circuit: a longer run at
-slow (started beside these, no figure yet); the transfer deck's stand-in for
-int2 halved with it (0.1 pF on x1, 25 fF on d2), so the model's table follows; int2's kT/C,
-phase margin, linear range and the comparator's kick at half the capacitance; and a 25 fF unit
-for the array of the architecture's section 9.1 (4 + 1 + 8), whose matching sets b2 = a1 a2. None
-of this is done; the circuit and the model are unchanged.
+At slow, the same trial run on to 248 clocks (then stopped) gives +0.011 / -0.038 / -0.087 mV,
+an even part of 0.000 mV, a spread of 0.06 to 0.09 mV and a slope of -0.14 to -0.09 mV/V, as its
+first 126 clocks did.
+
+The smaller capacitors are the candidate mend. Before it goes into the circuit: the transfer
+deck's stand-in for int2 halved with it (0.1 pF on x1, 25 fF on d2), so the model's table
+follows; int2's kT/C, phase margin, linear range and the comparator's kick at half the
+capacitance; and a 25 fF unit for the array of the architecture's section 9.1 (4 + 1 + 8),
+whose matching sets b2 = a1 a2. None of this is done; the circuit and the model are unchanged.
