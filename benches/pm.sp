@@ -78,8 +78,46 @@ Vj2B   vgi2B    vg2B     DC 0
 Ij1B   0        vg1B     DC 0 AC 0
 Ij2B   0        vg2B     DC 0 AC 0
 
+* known answer: gm-C loop, second pole at twice its unity gain (10 MHz), margin 63.43 deg
+* The same split as the inverters': a gate capacitor on one side, a resistive return on the
+* other, so each side loads the other and only the whole double-injection arithmetic reads it.
+Gk     xk       0        vgik     0        1u
+Ck     xk       0        14.235f
+Rk     xk       0        100g
+Ek     xbk      0        xk       0        1
+Rsk    xbk      vgk      1k
+Cgk    vgik     0        7.9577p
+Vjk    vgik     vgk      DC 0 AC 1
+Gl     xl       0        vgil     0        1u
+Cl     xl       0        14.235f
+Rl     xl       0        100g
+El     xbl      0        xl       0        1
+Rsl    xbl      vgl      1k
+Cgl    vgil     0        7.9577p
+Vjl    vgil     vgl      DC 0
+Ijl    0        vgl      DC 0 AC 1
+
 .control
 set num_threads=1
+
+* loop gain from both injections (Middlebrook)
+* ti's return current flows toward the break, the opposite way to i(Vj), hence the sign.
+define tcur(ij) (1 + ij)/(-ij)
+define tloop(tv, ti) (tv*ti - 1)/(tv + ti + 2)
+
+* known answer first: a slip in the arithmetic stops the deck
+ac dec 40 10k 10g
+let tl = tloop(-v(vgk)/v(vgik), tcur(i(Vjl)))
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fu_hz when tdb=0
+meas ac phu find tph at=$&fu_hz
+let pm_known_deg = 180 + phu
+print pm_known_deg fu_hz
+if abs(pm_known_deg - 63.43) > 0.5
+  echo "ERROR: the known-answer loop reads $&pm_known_deg deg, not 63.43 deg: the loop-gain arithmetic is wrong"
+  quit 1
+end
 
 * trip points: in p2 int1's inductor and int2's auto-zero switch hold each at its own
 op
@@ -166,13 +204,10 @@ foreach pt 1 2 3 4 5 6 7 8
   alter Ij{$k}B acmag = 1
   ac dec 40 10k 10g
   if $k = 1
-    let tv = -v(vg1A)/v(vgi1A)
-    let ti = -(1 + i(Vj1B))/(-i(Vj1B))
+    let tl = tloop(-v(vg1A)/v(vgi1A), tcur(i(Vj1B)))
   else
-    let tv = -v(vg2A)/v(vgi2A)
-    let ti = -(1 + i(Vj2B))/(-i(Vj2B))
+    let tl = tloop(-v(vg2A)/v(vgi2A), tcur(i(Vj2B)))
   end
-  let tl = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac fu_hz when tdb=0
