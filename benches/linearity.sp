@@ -61,8 +61,8 @@ Xi1   vdda 0 vin d1 x1 vg vg vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb bo
 Xdac  vddd 0 vrefp vrefn vcm q qb p1 p1b p2 p2b d1 d2                        bomaz_dac
 
 * int2's C2a and C2b
-Cl2a  x1      0       0.2p
-Cl2b  d2      0       50f
+Cl2a  x1      0       0.1p
+Cl2b  d2      0       25f
 
 .tran 2n {nclk*tclk} 0 2n
 

@@ -49,7 +49,7 @@ XH2    vdda 0 ih2 ch2 xh2 gh2 gh2 vbn vbp hi lo lo hi lo hi lo hi lo hi  bomaz_i
 XZ1    vdda 0 cm  cm  xz1 xz1 gz1 vbn vbp hi lo hi lo lo hi lo hi lo hi  bomaz_int1
 
 * int1's load in its own phases: int2's C2a, to a virtual ground in p1, to x2 in p2
-Cl2a   xa1    0      0.2p
+Cl2a   xa1    0      0.1p
 
 .control
 set num_threads=1

@@ -11,10 +11,12 @@
 * N input 0.6 um, not 0.5: the narrow device sat 20-40 mV above int1's trip point
 Xinv  vgi x2 vbn vbp vdda vss bomaz_cinv wni=0.6u lni=2u wpi=2u lpi=2u wnc=4u lnc=2u wpc=8u lpc=2u
 
-* capacitors, a2 = C2a/Ci2 = 0.5, b2 = C2b/Ci2 = 0.125
-XC2a  vg x1 cap_cmim w=11.55u l=11.55u
-XC2b  vg cs cap_cmim w=5.77u  l=5.77u
-XCi   vg f2 cap_cmim w=16.33u l=16.33u
+* capacitors, a2 = C2a/Ci2 = 0.5, b2 = C2b/Ci2 = 0.125, 25 fF unit 4 + 1 + 8
+* Half of the first sizing: C2a ties x1 to int2's summing node, whose p2 movement bent int1's
+* step at slow (second harmonic). At 0.1 pF it moves x1 half as much; kT/C is shaped by int1.
+XC2a  vg x1 cap_cmim w=8.17u  l=8.17u
+XC2b  vg cs cap_cmim w=4.08u  l=4.08u
+XCi   vg f2 cap_cmim w=11.55u l=11.55u
 
 * switches
 * auto-zero: summing node, small (int1's gain divides its offset)
