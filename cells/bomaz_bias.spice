@@ -12,10 +12,6 @@
 XMNr   ibias  ibias  ns     vss    sg13_lv_nmos w=2u    l=2u
 XMNm   vbp    ibias  ns     vss    sg13_lv_nmos w=1u    l=2u
 XMNs   ns     pdb    vss    vss    sg13_lv_nmos w=1u    l=0.13u
-* common source 20 fF
-* Left bare, its few fF of junction stopped long transients at slow with 'timestep too small'
-* on ibias (R21); with this capacitor the same run went on.
-XCs    ns     vss    cap_cmim w=3.65u  l=3.65u
 
 * vbp stack, 0.5 uA: diode at the P cascode's density, triode room below
 XMPdb  vbp    vbp    pb     vdda   sg13_lv_pmos w=1u    l=2u

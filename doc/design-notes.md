@@ -52,6 +52,13 @@ plan. Figures name the bench and corner that gave them (`signoff sim signoff/bom
   systematic offset of about -1.2 mV (0.0034 FS) alone read as -40 dBc at -6 dBFS, and the
   offset row's own limit of 5 mV as -28 dBc; the offset has its own row, and an SNDR in the
   band is customarily taken without DC.
+- **int2's capacitors at half the plan's size, from a 25 fF unit.** C2a 0.1 pF, C2b 25 fF and
+  Ci2 0.2 pF (4 + 1 + 8 units of 25 fF, where the plan has 50 fF), a2 and b2 kept. C2a ties x1
+  to int2's summing node with no switch, and at the plan's 0.2 pF the summing node's movement
+  bent int1's charge at slow into a second harmonic (section 8.7). The smaller unit matches
+  about 1.4 times worse; an error of a fraction of a percent in b2 = a1 a2 moves the noise
+  transfer little (the planted fault of section 5, b2 at four times its value, costs about
+  14 dB). int2's kT/C is shaped by int1's gain.
 - **The agreement bench resets for four clocks from a running bias.** pd is low from the
   operating point, so the bias has settled at t = 0; rst falls 1 ns after the fourth clock edge,
   as the sequencer's flop drops it, and a dv marker rises 8 clocks later. 136 clocks run from
@@ -457,6 +464,35 @@ extracted cell. The model (the next step of work) must carry it.
     20 fF on the common source node ns between the reference diode, its mirror and that switch,
     the same run passed 126 clocks. One trajectory only: it points at ns, a node of a few fF
     like the one that failure 69 removed, but does not show it. Not mended.
+
+76. **The pm deck's phase margins read 20 to 35 deg high.** Its current injection took the
+    return ratio as -(1 + i)/(-i) from i(Vj), the current through the 0 V source from the
+    inverter's gate to vg. The return current flows toward the break, against i(Vj), so the
+    ratio is (1 + i)/(-i). On a gm-C loop with its second pole at twice its unity gain (63.43 deg)
+    the old arithmetic read 100.79 deg (the planted fault pm_return_sign, tt). On a one-pole
+    gm-C loop with 60 fF on its gate it read a flat +13.6 dB from about 250 MHz up, where the
+    loop falls at 20 dB a decade (a development deck, not kept). That is the lead and the return
+    to 0 dB at 0.7 to 3 GHz that R15 saw. Failure 21's check on a one-pole loop did not catch it;
+    its deck was not kept. Where nothing loads the gate side, i(Vj) is zero, the current ratio
+    drops out and both signs agree, which a check of that kind would not tell apart. Fix: the ratio's sign, one pair of defined functions for every point, and a
+    known-answer loop read first in the same deck; the deck stops if it misses 63.43 deg by
+    0.5 deg. Margins now 66.2 to 83.9 deg over tt, slow and fast, below 90 deg as a loop of poles
+    gives (the crossings' table in section 3 still holds the old readings).
+77. **int2 at half its capacitance had no 0 dB crossing in the pm deck.** With C2a, C2b and Ci2
+    halved the old arithmetic's plateau rose above 0 dB (+1.1 dB at least, near 25 MHz), so the
+    deck found no unity gain and int2_phase_margin was not measured. Neither 40 nor 80 fF more on
+    x2 helped, and C2a and C2b halved with Ci2 kept read worse; the known-answer case of failure
+    76 then showed the arithmetic at fault. With it mended int2 reads 79.0 to 79.5 deg at tt.
+78. **The 20 fF on the bias's common source did not mend R21.** In the clean-clone CI run at
+    commit 8f5735f the agreement bench's -0.5 FS run at slow stopped at clock 33 ('timestep too
+    small', node ibias), and the sign-off ended in error. The same deck run alone stopped at the
+    same instant (6.451 us), so the stop is repeatable. Single changes in copies of that deck:
+    without the 20 fF, with the pd switch XMNs as 1 kOhm, with 1 pF in place of the bench's
+    50 fF pin capacitance, with Sparse in place of KLU, and with a 50 kOhm filter before the
+    mirror's gate each ran to the end; XMNs at 4 um by 0.5 um stopped at clock 20 on ibias.
+    Every one of these is one trajectory, and the failure 75 run that the capacitor let through
+    was another, so none of them shows a cause. Fix: the capacitor removed, the cell back to the
+    one every long run of the CI at commit 077aa0c finished on; R21 stays open.
 
 ## 5. Planted faults
 
