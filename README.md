@@ -32,8 +32,8 @@ block and the wake-up sequencer.
              | d1        | d2                    |       +-----------------+
  vin ------> +-----------+----+      +-----------+----+   +----------------------+
              | bomaz_int1     | x1   | bomaz_int2     |x2 | bomaz_comp           |--> bs
-             | Cs1 0.5p Ci1 2p|----->| C2a .2p C2b 50f|-->| StrongARM + SR latch |
-             | AZ cascode inv |      | Ci2 .4p AZ inv |   | inn = vtrip          |
+             | Cs1 0.5p Ci1 2p|----->| C2a .1p C2b 25f|-->| StrongARM + SR latch |
+             | AZ cascode inv |      | Ci2 .2p AZ inv |   | inn = vtrip          |
              +-------^--------+      +-------^--------+   +----------^-----------+
                      | p1 p1e p2 p2e, rst     |                      | clkc
  clk ------> +-------+------------------------+----------------------+---+
@@ -90,9 +90,9 @@ figures with their conditions.
 | Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 24.62 uW | 12.14 uW | 40.88 uW | met at tt (slow and fast printed only) |
 | Power-down vdda current, reference running (at most 1 uA, fast) | whole macro | | | 0.026 uA | met |
 | First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.41 mV | 1.07 mV | 1.65 mV | met |
-| First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 111.2 to 111.9 | 104.9 to 106.5 | 123.3 to 123.5 | met |
-| Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 122.9 to 123.2 | 103.4 to 104.5 | 131.5 to 131.8 | met |
-| Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 114.8 / 94.7 | 99.2 / 90.8 | 129.6 / 99.8 | met |
+| First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 77.6 to 78.1 | 77.7 to 79.0 | 78.9 to 79.6 | met |
+| Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 79.0 to 79.5 | 76.6 to 77.8 | 83.5 to 83.9 | met |
+| Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 75.5 / 78.2 | 66.2 / 76.2 | 78.9 / 79.7 | met |
 | First inverter DC gain (stretch, at least 60 dB, slow) | extracted int1 | 43.7 dB | 57.8 dB | 38.5 dB | missed (stretch) |
 | First inverter trip-point power (project row, at most 14 uW, tt) | extracted int1 | 13.35 uW | 5.18 uW | 22.94 uW | met at tt |
 | First inverter gm at its trip point (project row, at least 85 uS, slow) | extracted int1 | 116.7 uS | 101.8 uS | 109.7 uS | met at slow |

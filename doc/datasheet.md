@@ -25,7 +25,7 @@ of int2's trip point, and a transmission-gate DAC feeds the decision back to bot
              | d1        | d2                    |       | pd headers      |
  vin ------> +-----------+----+      +-----------+----+   +----------------------+
              | bomaz_int1     | x1   | bomaz_int2     |x2 | bomaz_comp           |--> bs
-             | Cs1 0.5p Ci1 2p|----->| C2a .2p C2b 50f|-->| StrongARM + SR latch |
+             | Cs1 0.5p Ci1 2p|----->| C2a .1p C2b 25f|-->| StrongARM + SR latch |
              +-------^--------+      +-------^--------+   +----------^-----------+
                      | p1 p1e p2 p2e, rst     |                      | clkc
  clk ------> +-------+------------------------+----------------------+---+
@@ -98,9 +98,9 @@ OPEN).
 | Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.41 mV | 1.07 mV | 1.65 mV | at most 5 mV | int1 extracted |
 | Systematic offset | no mismatch | -1.31 mV | -1.04 mV | -1.43 mV | | int1 extracted |
 | Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.35 mV | -0.02 mV | 0.39 mV | at most 0.5 mV | int1 extracted |
-| First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 111.2 deg | 104.9 deg | 123.3 deg | at least 60 deg | int1 extracted |
-| Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 122.9 deg | 103.4 deg | 131.5 deg | at least 60 deg | schematic |
-| Auto-zero phase margin, int1 / int2 | unity feedback | 94.7 / 114.8 deg | 90.8 / 99.2 deg | 99.8 / 129.6 deg | at least 60 deg | int1 extracted, int2 schematic |
+| First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 77.6 deg | 77.7 deg | 78.9 deg | at least 60 deg | int1 extracted |
+| Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 79.0 deg | 76.6 deg | 83.5 deg | at least 60 deg | schematic |
+| Auto-zero phase margin, int1 / int2 | unity feedback | 78.2 / 75.5 deg | 76.2 / 66.2 deg | 79.7 / 78.9 deg | at least 60 deg | int1 extracted, int2 schematic |
 | First inverter DC gain | at its trip point | 43.7 dB | 57.8 dB | 38.5 dB | stretch: 60 dB at slow (missed) | int1 extracted |
 | First inverter linear range, below / above trip point | gain at least half its peak | 0.259 / 0.297 V | 0.249 / 0.303 V | 0.278 / 0.259 V | at least 0.24 V | int1 extracted |
 | Second inverter linear range, below / above trip point | gain at least half its peak | 0.295 / 0.296 V | 0.279 / 0.333 V | 0.313 / 0.265 V | at least 0.23 V | schematic |
