@@ -193,7 +193,10 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        notes, failure 69), but a run at -0.5 FS stopped at clock 376 on ibias (failure 70);
        `make spectrum` was started at commit d861676 and stopped before its end for lack of
        time; a trial of int2 at slow stopped at clock 28 on ibias and passed with 20 fF on the
-       bias's node ns (failure 75, one trajectory): open, pending (spectrum_r16)
+       bias's node ns (failure 75, one trajectory), but with that capacitor in the cell the CI
+       run at commit 8f5735f stopped at clock 33 of the agreement's -0.5 FS run at slow and the
+       slow spectrum at clock 1228, both on ibias (failure 78); the capacitor was removed: open,
+       pending (spectrum_r16)
    * - R22
      - vbp and vbn are kicked at every phase edge
      - major
@@ -223,7 +226,8 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
      - At slow the transistors show a second harmonic that the model does not carry
      - critical
      - The transfer bench takes the previous decision; the model's table holds both histories.
-       Source located, not mended: int2's C2a on x1
+       Source: int2's C2a on x1. Mend: int2's C2a, C2b and Ci2 at half their area (a2 and b2
+       kept), the benches' stand-ins for int2 halved with them
      - transfer with history; model bench (memory_mv); int1's charge a clock in DC runs of the
        core against the table, with single changes (development runs, design notes, section 8.7)
      - int1's memory of the previous decision is 11.5 mV input-referred at slow, from 9.8 fF of
@@ -233,8 +237,10 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        -0.043 mV; the bias, the comparator's kick and int2's auto-zero switch are not the
        source. C2a's plate on a quiet level in p2 removes int1's step shortfall but leaves the
        even part (-0.117 mV); int2's capacitors at half their area cut it to -0.005 mV on 126
-       clocks at slow, the candidate mend, not yet in the circuit: open, pending
-       (sndr_slow_r25)
+       clocks at slow and 0.000 mV on 248, and are in the circuit from commit 8f5735f. The slow
+       transistor spectrum on that commit stopped at clock 1228 (R21); its 1152 bits, read by a
+       development script, sit inside the model's spread on the same clocks with H2 -87.3 dBc.
+       The 4096-bit spectra are still to run: open, pending (sndr_slow_r25)
 
 2. Changes since the review
 ===========================

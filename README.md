@@ -107,11 +107,14 @@ figures with their conditions.
 | bomaz_int1 area | layout | 14 141 um2 | | | printed |
 | Macro area | estimate from the cells' devices and capacitors | about 25 500 um2 | | | printed |
 
-The slow SNDR above rests on a model that a transistor spectrum contradicts: the design
-review's run of the analog core at commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS,
-against the model's 78.54 dB on the same record. Its source is located but not mended: int2's
-C2a, hard-wired to x1, moves int1's charge in the loop, which the transfer bench's grounded
-0.2 pF does not (signoff/pending, sndr_slow_r25; design notes, section 8.7).
+The slow SNDR above rests on a model that the last finished transistor spectrum contradicts:
+the design review's run of the analog core at commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc
+at -10 dBFS, against the model's 78.54 dB on the same record. The source was int2's C2a,
+hard-wired to x1, which moved int1's charge in the loop; int2's capacitors are now at half
+their area. A slow spectrum of the mended core stopped at clock 1228 on the ibias pin (R21),
+and its 1152 bits sit inside the model's spread on the same clocks with no excess second
+harmonic (a development reading, not the bench's score). Until a 4096-bit spectrum agrees,
+the slow row stays in signoff/pending (sndr_slow_r25; design notes, section 8.7).
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From

@@ -202,15 +202,19 @@ model runs the same record, read with the same Hann window (the tone's three bin
 band to bin 16), at the transistors' tone phase and at eight others. It ran at commit cf989e5,
 where the slow run stopped at clock 2257 of 4110 on the benches' reference node, and again at
 commit d861676, where all three corners were stopped near clock 1170 for lack of time (about
-3.5 s a clock on one core). No corner has finished, and the comparison is still open (design
-notes, section 6.6).
+3.5 s a clock on one core), and at commit 8f5735f, where tt and fast were stopped at 243 bits
+for the CI run's cores and slow stopped at clock 1228 on the ibias pin. No corner has finished,
+and the comparison is still open (design notes, sections 6.6 and 8.7).
 
-At slow the model and the transistors disagree. The design review's run of the analog core at
+At slow the model and the transistors disagreed. The design review's run of the analog core at
 commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS, against the model's 78.54 dB on the
-same record, so the slow SNDR row rests on a model that the transistor spectrum contradicts.
-int1's per-clock charge in the converting core differs from the transfer bench's, because int2's
-C2a on x1 acts on int1 in the loop and the bench loads x1 with a grounded capacitor; the
-correction is not yet in the model or the circuit (design notes, section 8.7).
+same record, so the slow SNDR row rests on a model that the last finished transistor spectrum
+contradicts. int2's C2a on x1 moved int1's charge in the loop, where the transfer bench loads
+x1 with a grounded capacitor; int2's three capacitors are now at half their area, which takes
+the even part of int1's charge at 0.5 FS from -0.124 to 0.000 mV at slow. The slow spectrum of
+the mended core (commit 8f5735f) stopped at clock 1228 on the ibias pin; on its 1152 bits the
+transistors read 75.49 dB with H2 -87.3 dBc against the model's 69.81 to 76.92 dB on the same
+clocks (a development reading over 0.84 of the tone's period, design notes, section 8.7).
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

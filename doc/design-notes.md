@@ -490,8 +490,12 @@ extracted cell. The model (the next step of work) must carry it.
     without the 20 fF, with the pd switch XMNs as 1 kOhm, with 1 pF in place of the bench's
     50 fF pin capacitance, with Sparse in place of KLU, and with a 50 kOhm filter before the
     mirror's gate each ran to the end; XMNs at 4 um by 0.5 um stopped at clock 20 on ibias.
-    Every one of these is one trajectory, and the failure 75 run that the capacitor let through
-    was another, so none of them shows a cause. Fix: the capacitor removed, the cell back to the
+    So did the deck as it failed with abstol 1e-11, with chgtol 1e-13 and with gmin 1e-11.
+    The stop comes at a quiet instant, 6 ns after a clock edge with x1 settled: ibias sits at
+    0.3614 V and ns at 1.2 mV, and neither had moved by 10 uV in the last 3 ns. Every one of
+    these runs is one trajectory, and the failure 75 run that the capacitor let through was
+    another, so none of them shows a cause; a stop on a still node points at the solver's
+    convergence tests rather than at a fast edge. Fix: the capacitor removed, the cell back to the
     one every long run of the CI at commit 077aa0c finished on; R21 stays open.
 
 ## 5. Planted faults
@@ -831,9 +835,9 @@ lowers the spread but leaves the even part. At p1's end, when int1's auto-zero h
 vg1 sits 0.19 mV apart between the clock's two decisions in the core as drawn (486.52 and
 486.33 mV at 0 FS, means over the clocks of each decision) and 0.02 mV apart with x1 buffered.
 
-Status: the source is located (int2's C2a on x1), not mended. The transfer deck with int2 in it
-overshot the transistors (failure 72), so the model keeps its present table and the slow SNDR
-row still rests on a model that the transistors contradict. Open, for the next attempt: C2a's
+After the first trials the source was located (int2's C2a on x1) but not mended. The transfer
+deck with int2 in it overshot the transistors (failure 72), so the model kept the grounded
+stand-in's table. Open then, for the next attempt: C2a's
 x1 plate switched, sampling x1 in p2 and held at a quiet level in p1, so that int2's settling
 never reaches int1's auto-zero; and a transfer deck with int2 and the comparator at the states
 that the loop visits, so that the model carries what is left.
@@ -881,8 +885,21 @@ At slow, the same trial run on to 248 clocks (then stopped) gives +0.011 / -0.03
 an even part of 0.000 mV, a spread of 0.06 to 0.09 mV and a slope of -0.14 to -0.09 mV/V, as its
 first 126 clocks did.
 
-The smaller capacitors are the candidate mend. Before it goes into the circuit: the transfer
-deck's stand-in for int2 halved with it (0.1 pF on x1, 25 fF on d2), so the model's table
-follows; int2's kT/C, phase margin, linear range and the comparator's kick at half the
-capacitance; and a 25 fF unit for the array of the architecture's section 9.1 (4 + 1 + 8),
-whose matching sets b2 = a1 a2. None of this is done; the circuit and the model are unchanged.
+The smaller capacitors are the mend, in the circuit from commit 8f5735f. With them the
+benches' stand-ins for int2 (the transfer, linearity and offset decks' 0.1 pF on x1 and 25 fF
+on d2, the block deck's 0.1 pF) were halved too, so the model's table follows. int2's phase
+margin reads 76.6 to 83.9 deg over tt, slow and fast, with the pm deck's arithmetic mended
+(failures 76 and 77); its kT/C is in the model, whose noise term takes the capacitors from the
+block deck. int2's 25 fF unit is a deviation (section 1), drawn on the branch of the next
+step of work, not in this circuit.
+
+The transistor spectrum (`make spectrum`) was started on commit 8f5735f at tt, slow and fast.
+tt and fast were stopped at 243 bits to give the CI run the machine's cores. The slow run
+stopped at clock 1228 ('timestep too small' on ibias, R21) with 1216 bits after the dv marker,
+too few for the bench's 4096-bit score. Read by a development script instead (sinc3 decimating
+by 64, then a least-squares fit of DC, the tone, H2 and H3 on the 18 samples at 80 kHz, the
+model's bits on the same clocks read the same way), the 1152 scored bits give the transistors
+75.49 dB with H2 -87.3 and H3 -82.9 dBc, against 70.84 dB (H2 -74.7 dBc) for the model at the
+same phase and 69.81 to 76.92 dB at eight others. The record spans 0.84 of the tone's period,
+so these figures only show that the transistors sit inside the model's spread on it, with no
+excess second harmonic; the 4096-bit spectra at every corner are still to run.
