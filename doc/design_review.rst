@@ -131,11 +131,12 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
      - major
      - The pm deck's current-injection ratio had its sign turned round (the return current
        flows toward the break, against i(Vj)). Mended; the deck now reads a known-answer loop
-       first (gm-C, second pole at twice its unity gain: 63.43 deg) and stops if it misses by
-       0.5 deg. The closed-loop step's overshoot beside each margin is still to come, with the
+       first (gm-C, second pole at twice its unity gain: 63.43 deg), judged by the project row
+       pm_known_answer (within 0.5 deg). The closed-loop step's overshoot beside each margin is still to come, with the
        drawing of int2, the comparator and the bias
-     - pm with its known-answer loop, every corner; planted faults pm_known_sign (feedback
-       turned round) and pm_return_sign (the old sign)
+     - pm with its known-answer row, every corner; planted fault pm_known_sign (feedback
+       turned round); the old sign as a patch that the fault check cannot count (a listed
+       miss, design notes, failure 79)
      - Known answer 63.435 deg at tt, slow and fast; the old arithmetic read 100.79 deg on it.
        Margins now 76.6 to 83.9 deg (pm, pm2, tt and fast) and 66.2 deg at worst (auto-zero,
        slow), all below 90 deg as a loop of poles gives (signoff sim at commit 8f5735f). Step

@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 3. Results
 
 Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
-077aa0c (2026-12-24), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
+b2b9fbf (2026-12-25), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
 The first integrator is simulated from its extracted layout (capacitance only) in every bench
 of both configurations; every other block is a schematic. The offset row takes 30 fixed-seed
 mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; slow is ss,
@@ -77,29 +77,30 @@ figures with their conditions.
 
 | Row (limit) | From | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz (at least 68 dB at the worst corner) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.29 dB | 74.44 dB | met |
-| SNDR, stretch (74 dB) | model with int1's measured transfer, int1 extracted | 76.47 dB | 77.29 dB | 74.44 dB | met (stretch) |
-| Model against transistors, DC density at +0.25 FS (at most 0.01 FS) | model, analog core, int1 extracted | 0.0010 | 0.0005 | 0.0010 | met |
-| Model against transistors at -0.5 FS (project row, at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0000 | 0.0000 | met |
-| int1's per-clock bend over the tone's levels (project row, at most 0.017 mV) | transfer bench, int1 extracted | 0.048 mV | 0.030 mV | 0.051 mV | missed, pending |
-| vbn at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.010 mV) | biasload bench, int1 extracted | 0.381 mV | 0.430 mV | 0.393 mV | missed, pending |
-| vbp at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.031 mV) | biasload bench, int1 extracted | 0.630 mV | 0.586 mV | 0.609 mV | missed, pending |
-| DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | whole macro, int1 extracted | 0.2442 | 0.2471 | 0.2423 | met |
+| SNDR at -6 dBFS, 1 kHz (at least 68 dB at the worst corner) | model with int1's measured transfer, int1 extracted | 76.53 dB | 77.33 dB | 74.12 dB | met |
+| SNDR, stretch (74 dB) | model with int1's measured transfer, int1 extracted | 76.53 dB | 77.33 dB | 74.12 dB | met (stretch) |
+| Model against transistors, DC density at +0.25 FS (at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0005 | 0.0005 | met |
+| Model against transistors at -0.5 FS (project row, at most 0.01 FS) | model, analog core, int1 extracted | 0.0005 | 0.0005 | 0.0000 | met |
+| int1's per-clock bend over the tone's levels (project row, at most 0.017 mV) | transfer bench, int1 extracted | 0.0574 mV | 0.0166 mV | 0.0589 mV | missed, pending |
+| vbn at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.010 mV) | biasload bench, int1 extracted | 0.375 mV | 0.621 mV | 0.446 mV | missed, pending |
+| vbp at p2's end less p1's end, spread about its fit, core converting (project row, at most 0.031 mV) | biasload bench, int1 extracted | 0.491 mV | 0.566 mV | 0.528 mV | missed, pending |
+| DC density at +0.25 FS, from enable (0.23 to 0.27 FS) | whole macro, int1 extracted | 0.2442 | 0.2466 | 0.2418 | met |
 | typical_density (0.23 to 0.27 FS, tt) | whole macro, int1 extracted | 0.2442 | | | met |
 | Data-valid after enable (at most 32 clocks) | whole macro, int1 extracted | 27 | 27 | 27 | met |
-| Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 24.62 uW | 12.14 uW | 40.88 uW | met at tt (slow and fast printed only) |
+| Active power while converting (at most 50 uW, tt) | whole macro, int1 extracted | 24.62 uW | 12.12 uW | 40.87 uW | met at tt (slow and fast printed only) |
 | Power-down vdda current, reference running (at most 1 uA, fast) | whole macro | | | 0.026 uA | met |
-| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.41 mV | 1.07 mV | 1.65 mV | met |
+| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.41 mV | 1.04 mV | 1.73 mV | met |
 | First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 77.6 to 78.1 | 77.7 to 79.0 | 78.9 to 79.6 | met |
 | Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 79.0 to 79.5 | 76.6 to 77.8 | 83.5 to 83.9 | met |
 | Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 75.5 / 78.2 | 66.2 / 76.2 | 78.9 / 79.7 | met |
+| pm deck's known-answer loop, gm-C with its second pole at twice its unity gain (project row, 62.93 to 63.93 deg) | pm deck, ideal elements | 63.44 | 63.44 | 63.44 | met (its row came after that run) |
 | First inverter DC gain (stretch, at least 60 dB, slow) | extracted int1 | 43.7 dB | 57.8 dB | 38.5 dB | missed (stretch) |
 | First inverter trip-point power (project row, at most 14 uW, tt) | extracted int1 | 13.35 uW | 5.18 uW | 22.94 uW | met at tt |
 | First inverter gm at its trip point (project row, at least 85 uS, slow) | extracted int1 | 116.7 uS | 101.8 uS | 109.7 uS | met at slow |
 | First inverter linear range below / above its trip point (project rows, at least 0.24 V) | extracted int1 | 0.259 / 0.297 V | 0.249 / 0.303 V | 0.278 / 0.259 V | met |
 | Second inverter linear range below / above its trip point (project rows, at least 0.23 V) | schematic | 0.295 / 0.296 V | 0.279 / 0.333 V | 0.313 / 0.265 V | met |
-| int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.355 mV | -0.023 mV | 0.389 mV | met |
-| Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.31 mV | -1.04 mV | -1.43 mV | printed |
+| int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.406 mV | 0.051 mV | 0.428 mV | met |
+| Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.31 mV | -1.03 mV | -1.49 mV | printed |
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
 | Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
@@ -118,11 +119,13 @@ the slow row stays in signoff/pending (sndr_slow_r25; design notes, section 8.7)
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From
-column says. bomaz.toml ended SIGNOFF OPEN, with int1's bend row, the two bias rows and the
-parts not built yet in signoff/pending, and int1.toml ended SIGNOFF PASS. Every planted fault
-was caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's size
-fails the model's SNDR, dv one clock early fails the sequencer's bench, the SNDR script's three
-slips fail its tests, and an unwired Ci1 unit fails LVS. The SNDR's inverter-noise term is an
+column says. In that run bomaz.toml's rows ended OPEN, with int1's bend row, the two bias rows
+and the parts not built yet in signoff/pending, and int1.toml ended SIGNOFF PASS. These planted
+faults were caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's
+size fails the model's SNDR, dv one clock early fails the sequencer's bench, the SNDR script's
+three slips fail its tests, and an unwired Ci1 unit fails LVS. The pm deck's two were not
+counted (failure 79); the one kept, its known-answer loop turned round, must now fail the row
+pm_known_answer. The SNDR's inverter-noise term is an
 estimate from `.noise` (datasheet, section 8).
 
 ![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
@@ -173,17 +176,18 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
 `make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
-clean clone at commit 077aa0c, it ran in 7112 s and was green: signoff/bomaz.toml ended SIGNOFF
-OPEN (the rows and parts in signoff/pending, every planted fault caught) and signoff/int1.toml
-SIGNOFF PASS. Development runs of the core at slow shared the machine with it at low priority
-for part of that time. That is far over the 30-minute aim (review findings R20 and R24): the
-whole-macro transient alone takes 37.6 processor-minutes at tt, and int1's transfer runs (six a
-corner in each of the transfer, model and agreement benches, and again in the model fault's
-runs) share the cores with it. The run before, at commit 491590b, was red after 6161 s: the
-modulator transient and the agreement bench at tt passed their 40-minute limits and the
-transfer bench its 20 while every bench and corner ran at once. Commit 077aa0c sets each long
-bench's limit from its measured processor time (design notes, failure 73); the processor time
-itself is unchanged.
+clean clone at commit b2b9fbf, it ran in 5445 s and was red: every row of signoff/bomaz.toml
+was met or in signoff/pending (SIGNOFF OPEN on its rows) and signoff/int1.toml ended SIGNOFF
+PASS, but the pm deck's two planted faults were not counted as caught, because the deck
+stopped with an error where the fault check wants a failed row (design notes, failure 79). The
+commit after it gives the known answer a row of its own and keeps one of the two faults; no
+clean-clone run has been made on it yet. The last green run was at commit 077aa0c, in 7112 s.
+Either time is far over the 30-minute aim (review findings R20 and R24): the whole-macro
+transient alone takes 37.6 processor-minutes at tt, and int1's transfer runs (six a corner in
+each of the transfer, model and agreement benches, and again in the model fault's runs) share
+the cores with it. The run at commit 8f5735f ended in error: the agreement bench's -0.5 FS run
+at slow stopped on the ibias pin (R21; design notes, failure 78). Each long bench's time limit
+is set from its measured processor time (design notes, failure 73).
 
 ## 6. Repository
 

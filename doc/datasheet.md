@@ -76,28 +76,28 @@ The table below gives each figure at the three corners, where it comes from and 
 it. "Model" is the behavioural model of section 8 with its parameters from block simulations at
 the same corner. "Extracted" means that the first integrator is simulated from its drawn and
 extracted layout (capacitance only) while every other block is a schematic. Every figure is from
-the sign-off run inside `.ci/run` on a clean clone at commit 077aa0c (signoff/bomaz.toml, SIGNOFF
+the sign-off run inside `.ci/run` on a clean clone at commit b2b9fbf (signoff/bomaz.toml, SIGNOFF
 OPEN).
 
 | Parameter | Condition | tt | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1015.6 Hz, 20 kHz band, 2^16 clocks | 76.47 dB | 77.29 dB | 74.44 dB | at least 68 dB at the worst corner (stretch 74 dB, met) | model with int1's measured transfer |
+| SNDR | -6 dBFS, 1015.6 Hz, 20 kHz band, 2^16 clocks | 76.53 dB | 77.33 dB | 74.12 dB | at least 68 dB at the worst corner (stretch 74 dB, met) | model with int1's measured transfer |
 | kT/C, in band | Cs1, both phases | -80.8 dBc | -82.3 dBc | -79.6 dBc | | model |
-| Inverter noise, in band (estimate) | int1, both phases | -80.7 dBc | -83.4 dBc | -78.4 dBc | | model, `.noise` |
-| Quantisation noise | ideal inverters | -84.3 dBc | -84.4 dBc | -84.2 dBc | | model |
-| Harmonic distortion | noiseless model, int1's measured transfer | -82.6 dBc | -81.4 dBc | -79.4 dBc | | model |
-| int1's per-clock bend | over the -6 dBFS tone's levels, at the X1 states each decision reaches | 0.048 mV | 0.030 mV | 0.051 mV | project row 0.017 mV (missed, pending) | transfer bench, int1 extracted |
-| vbn's error at each phase's end | p2's end less p1's end, spread about its fit, core converting a -6 dBFS tone | 0.381 mV | 0.430 mV | 0.393 mV | project row 0.010 mV (missed, pending) | biasload bench, int1 extracted |
-| vbp's error at each phase's end | as vbn's | 0.630 mV | 0.586 mV | 0.609 mV | project row 0.031 mV (missed, pending) | biasload bench, int1 extracted |
-| DC density | +0.25 FS, from enable | 0.2442 FS | 0.2471 FS | 0.2423 FS | 0.23 to 0.27 FS | whole macro, extracted |
-| Model against transistors, DC density | +0.25 FS | 0.0010 FS | 0.0005 FS | 0.0010 FS | at most 0.01 FS | model, analog core, extracted |
-| Model against transistors, DC density | -0.5 FS | 0.0005 FS | 0.0000 FS | 0.0000 FS | at most 0.01 FS | model, analog core, extracted |
+| Inverter noise, in band (estimate) | int1, both phases | -80.3 dBc | -82.9 dBc | -78.1 dBc | | model, `.noise` |
+| Quantisation noise | ideal inverters | -85.6 dBc | -85.6 dBc | -86.5 dBc | | model |
+| Harmonic distortion | noiseless model, int1's measured transfer | -82.7 dBc | -82.0 dBc | -78.9 dBc | | model |
+| int1's per-clock bend | over the -6 dBFS tone's levels, at the X1 states each decision reaches | 0.0574 mV | 0.0166 mV | 0.0589 mV | project row 0.017 mV (missed, pending) | transfer bench, int1 extracted |
+| vbn's error at each phase's end | p2's end less p1's end, spread about its fit, core converting a -6 dBFS tone | 0.375 mV | 0.621 mV | 0.446 mV | project row 0.010 mV (missed, pending) | biasload bench, int1 extracted |
+| vbp's error at each phase's end | as vbn's | 0.491 mV | 0.566 mV | 0.528 mV | project row 0.031 mV (missed, pending) | biasload bench, int1 extracted |
+| DC density | +0.25 FS, from enable | 0.2442 FS | 0.2466 FS | 0.2418 FS | 0.23 to 0.27 FS | whole macro, extracted |
+| Model against transistors, DC density | +0.25 FS | 0.0005 FS | 0.0005 FS | 0.0005 FS | at most 0.01 FS | model, analog core, extracted |
+| Model against transistors, DC density | -0.5 FS | 0.0005 FS | 0.0005 FS | 0.0000 FS | at most 0.01 FS | model, analog core, extracted |
 | Data valid after enable | pd falls a quarter period after a clk edge | 27 clocks | 27 clocks | 27 clocks | at most 32 clocks | whole macro, extracted |
 | Active power | all supplies, references and ibias, converting | 24.6 uW | 12.1 uW | 40.9 uW | at most 50 uW at tt | whole macro, extracted |
 | Power-down vdda current | pd high, clock running, reference running | | | 0.026 uA | at most 1 uA at fast | whole macro |
-| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.41 mV | 1.07 mV | 1.65 mV | at most 5 mV | int1 extracted |
-| Systematic offset | no mismatch | -1.31 mV | -1.04 mV | -1.43 mV | | int1 extracted |
-| Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.35 mV | -0.02 mV | 0.39 mV | at most 0.5 mV | int1 extracted |
+| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.41 mV | 1.04 mV | 1.73 mV | at most 5 mV | int1 extracted |
+| Systematic offset | no mismatch | -1.31 mV | -1.03 mV | -1.49 mV | | int1 extracted |
+| Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.41 mV | 0.05 mV | 0.43 mV | at most 0.5 mV | int1 extracted |
 | First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 77.6 deg | 77.7 deg | 78.9 deg | at least 60 deg | int1 extracted |
 | Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 79.0 deg | 76.6 deg | 83.5 deg | at least 60 deg | schematic |
 | Auto-zero phase margin, int1 / int2 | unity feedback | 78.2 / 75.5 deg | 76.2 / 66.2 deg | 79.7 / 78.9 deg | at least 60 deg | int1 extracted, int2 schematic |

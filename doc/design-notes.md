@@ -469,14 +469,14 @@ extracted cell. The model (the next step of work) must carry it.
     return ratio as -(1 + i)/(-i) from i(Vj), the current through the 0 V source from the
     inverter's gate to vg. The return current flows toward the break, against i(Vj), so the
     ratio is (1 + i)/(-i). On a gm-C loop with its second pole at twice its unity gain (63.43 deg)
-    the old arithmetic read 100.79 deg (the planted fault pm_return_sign, tt). On a one-pole
+    the old arithmetic read 100.79 deg (the slip pm_return_sign applied to a copy, tt). On a one-pole
     gm-C loop with 60 fF on its gate it read a flat +13.6 dB from about 250 MHz up, where the
     loop falls at 20 dB a decade (a development deck, not kept). That is the lead and the return
     to 0 dB at 0.7 to 3 GHz that R15 saw. Failure 21's check on a one-pole loop did not catch it;
     its deck was not kept. Where nothing loads the gate side, i(Vj) is zero, the current ratio
     drops out and both signs agree, which a check of that kind would not tell apart. Fix: the ratio's sign, one pair of defined functions for every point, and a
-    known-answer loop read first in the same deck; the deck stops if it misses 63.43 deg by
-    0.5 deg. Margins now 66.2 to 83.9 deg over tt, slow and fast, below 90 deg as a loop of poles
+    known-answer loop read first in the same deck, judged by the project row pm_known_answer
+    (63.43 deg within 0.5 deg). Margins now 66.2 to 83.9 deg over tt, slow and fast, below 90 deg as a loop of poles
     gives (the crossings' table in section 3 still holds the old readings).
 77. **int2 at half its capacitance had no 0 dB crossing in the pm deck.** With C2a, C2b and Ci2
     halved the old arithmetic's plateau rose above 0 dB (+1.1 dB at least, near 25 MHz), so the
@@ -497,6 +497,16 @@ extracted cell. The model (the next step of work) must carry it.
     another, so none of them shows a cause; a stop on a still node points at the solver's
     convergence tests rather than at a fast edge. Fix: the capacitor removed, the cell back to the
     one every long run of the CI at commit 077aa0c finished on; R21 stays open.
+
+79. **The pm deck's planted slips were not counted as caught.** In the clean-clone CI run at
+    commit b2b9fbf the deck stopped with an error when its known answer missed, and the
+    sign-off's fault check wants a row that goes from met to failed, not one that gives no
+    value: both faults read 'no item went from pass to fail'. Fix: the deck prints the known
+    answer and goes on, and the row pm_known_answer judges it; the fault with the loop's
+    feedback turned round fails that row. The return ratio's old sign cannot be planted the
+    same way: with it int2's loop shows no unity-gain crossing, so the deck gives no figure at
+    all and the check reads an error. That slip stays a patch with a listed miss in
+    signoff/pending (fault_pm_return_sign); run alone it read the known answer as 100.79 deg.
 
 ## 5. Planted faults
 
