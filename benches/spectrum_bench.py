@@ -24,6 +24,9 @@ RELEASE  = 8                             # clocks from reset's release to the dv
 PHASES   = 8
 COLUMNS  = ["clk", "dv", "bs"]
 CHUNK    = 256                           # clocks between rewrites of the record
+# Sparse, not the sign-off's KLU: long runs of the core stopped under KLU on quiet nodes (ibias,
+# vcm) where Sparse ran the same decks to their end (design notes, section 9).
+SOLVER   = ".option sparse"
 TEXT     = open(DECK).read()
 RESET    = int(re.search(r"^\.param rstc\s*=\s*(\d+)", TEXT, re.M).group(1))
 TCLK_S   = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9
@@ -69,7 +72,7 @@ def main():
                 f"{tdv} 0 0)",
         "save ": "save v(clk) v(dv) v(bs)",
         "run": spice.chunked_control("v(clk) v(dv) v(bs)", "spectrum.dat", TCLK_S, clocks, CHUNK),
-        "wrdata ": ""})
+        "wrdata ": ""}, options=SOLVER)
     try:
         jobs = [(text, os.path.join(run_dir, "core"), "spectrum", [])]
         jobs += blocks.block_jobs(run_dir, header, netlist)

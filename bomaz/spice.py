@@ -33,13 +33,14 @@ def bench_environment(*names):
     return values
 
 
-def corner_deck(deck, header, netlist, title=None, replace=None):
+def corner_deck(deck, header, netlist, title=None, replace=None, options=None):
     """A deck's text for a corner: the sign-off's header and netlist in place of its cell includes.
 
     A cell file whose subcircuits the netlist does not hold (the top level, which is no listed
     cell) is copied in without its own includes; any other include is given its absolute path,
     since the deck runs in another folder. replace maps a line's start (a .param name) to
-    a new line, indented as the old one.
+    a new line, indented as the old one. options, an .option line, follows the header's own
+    and so overrides them (the solver of a long run).
     """
     listed = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
     lines = open(deck).read().splitlines()
@@ -61,6 +62,7 @@ def corner_deck(deck, header, netlist, title=None, replace=None):
                 line = line[:len(line) - len(line.lstrip())] + new
         body.append(line)
     head = [title or lines[0], f".include {header}", f".include {netlist}"]
+    head += [options] if options else []
     return "\n".join(head + body) + "\n"
 
 

@@ -34,6 +34,15 @@ def test_deck_includes_become_absolute(tmp_path):
     assert text.splitlines()[:3] == ["Title", ".include /h.spice", f".include {netlist}"]
 
 
+def test_options_follow_the_header(tmp_path):
+    deck = tmp_path / "a.sp"
+    deck.write_text("Title\nR1 a 0 1k\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt x a\n.ends x\n")
+    text = spice.corner_deck(str(deck), "/h.spice", str(netlist), options=".option sparse")
+    assert text.splitlines()[1:4] == [".include /h.spice", f".include {netlist}", ".option sparse"]
+
+
 class Done:
     """A finished process, for finish()."""
 
