@@ -27,9 +27,16 @@ test: pytest seq-test signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Every configuration in signoff/, one after the other; any failure fails the target at the end.
+# Every configuration in signoff/ side by side, each one's output printed whole when all have
+# ended; any failure fails the target.
+LOGS := build/logs
+
 signoff: seq-netlist layout
-	@status=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; 	    $(SIGNOFF) run $$c || status=1; done; exit $$status
+	@mkdir -p $(LOGS)
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	    ( $(SIGNOFF) run $$c > $(LOGS)/$$n.log 2>&1; echo $$? > $(LOGS)/$$n.status ) & done; wait; \
+	status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; \
+	    cat $(LOGS)/$$n.log; [ "$$(cat $(LOGS)/$$n.status)" = 0 ] || status=1; done; exit $$status
 
 # ---- crossings, outside CI -------------------------------------------------------------------
 # One bench and corner a run, two at a time; each run's figures land in build/crossings/. The

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bomaz import blocks, model, spice  # noqa: E402
+from bomaz import blocks, model, spice, transfer  # noqa: E402
 from bomaz.density import RecordError  # noqa: E402
 from bomaz.model import ModelError  # noqa: E402
 from bomaz.sndr import coherent_bin, sndr  # noqa: E402
@@ -42,13 +42,61 @@ def harmonic_power(result, f0):
     return total
 
 
+def print_bend(pts):
+    """int1's per-clock transfer after a clock of the same decision: the table of input-referred
+    bends about each line, and the bend row's figure over the tone's levels."""
+    groups = transfer.bends(pts)
+    for (y, state), (u, bend, slope) in sorted(groups.items()):
+        x = np.mean([p.x_before for p in pts if p.y == y and p.state == state])
+        cells = " ".join(f"{1e3 * b:+.3f}" for b in bend)
+        print(f"table q={'1' if y > 0 else '0'} X1={x:+.4f} V slope={slope:.5f}: {cells}")
+    print("table u (V): " + " ".join(f"{v:+.4f}" for v in sorted({p.u for p in pts})))
+
+    # The row: the worst bend over the tone's levels at the states each decision reaches. Its
+    # parts common to both decisions and changing sign with them are printed at every state.
+    levels = transfer.bends(pts, span=model.VREF * 10 ** (TONE_DBFS / 20))
+    common, differential = transfer.bend_parts(levels)
+    common_full, differential_full = transfer.bend_parts(groups)
+    print(f"bend_mv = {1e3 * transfer.worst_bend(levels):.4f}")
+    print(f"bend_common_mv = {1e3 * common:.4f}")
+    print(f"bend_diff_mv = {1e3 * differential:.4f}")
+    print(f"bend_common_full_mv = {1e3 * common_full:.4f}")
+    print(f"bend_diff_full_mv = {1e3 * differential_full:.4f}")
+
+
+def loop(run_dir, header, netlist, temp):
+    """The loop from the block deck alone: both inverters' curves and the capacitors as
+    measured, noise-free, int1's input exactly Cs1 (u - Vref y). int2's capacitors reach the
+    model only through this deck (the transfer deck holds stand-ins for them)."""
+    try:
+        figures, = spice.run_all([blocks.blocks_job(run_dir, header, netlist)])
+        p = blocks.block_parameters(run_dir, figures, temp)
+        u, _ = tone(TONE_DBFS)
+        result = sndr(model.simulate(p, u).bits)
+    except (spice.SpiceError, ModelError, RecordError, OSError, ValueError) as err:
+        print(f"ERROR: loop bench: {err}", file=sys.stderr)
+        return 1
+    a1, a2, b2 = p.cs1 / p.ci1, p.c2a / p.ci2, p.c2b / p.ci2
+    print(f"sndr_db = {result.sndr_db:.2f}")
+    print(f"a1 = {a1:.4f}")
+    print(f"a2 = {a2:.4f}")
+    print(f"b2_over_a1a2 = {b2 / (a1 * a2):.4f}")
+    return 0
+
+
 def main():
     run_dir, header, netlist, temp = spice.bench_environment("DIR", "HEADER", "NETLIST", "TEMP")
+    if sys.argv[1:] == ["--loop"]:
+        return loop(run_dir, header, netlist, float(temp))
+    if sys.argv[1:]:
+        print(f"ERROR: model bench: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
     # Below the whole-macro transients' priority: they set the sign-off's time.
     os.nice(10)
 
     try:
         p = blocks.corner_parameters(run_dir, header, netlist, float(temp))
+        print_bend(blocks.transfer_points(run_dir, histories=blocks.MODEL_HISTORIES))
         u, f0 = tone(TONE_DBFS)
 
         # full model, with kT/C and the inverters' noise

@@ -22,9 +22,9 @@ Bomaz transfer: first integrator's charge a clock, one clock at a time
 .param utest   = 0
 .param history = 1
 
-* Tight tolerances: a bend of 0.05 mV input-referred is 12 uV of x1 at a1 = 0.25. A tenth of
-* these moved the bend by under 8 uV at slow, and took twice the time.
-.options reltol=1e-5 vntol=1e-7
+* reltol 1e-4 resolves the bend row: against 1e-5 its figure moved by 0.0, 0.0 and 1.7 uV at tt,
+* slow and fast (a bend of 0.05 mV input-referred is 12 uV of x1 at a1 = 0.25).
+.options reltol=1e-4 vntol=1e-7
 
 * supplies and bias
 Vdda  vdda    0       {vdd}

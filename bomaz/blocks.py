@@ -2,6 +2,7 @@
 # blocks.py            Model parameters from the block runs at a corner
 # ----------------------------------------------------------------------------------------------
 import os
+from dataclasses import replace
 
 import numpy as np
 
@@ -20,27 +21,22 @@ LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv"
 LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 MODEL_HISTORIES = (1, -1)                # the model's table after both decisions before
-# The model's table at ten times the bend bench's reltol, to pay for its second history:
-# at slow it moved x1's step by at most 7 uV and the memory term by at most 5 uV.
-MODEL_TRANSFER_OPTIONS = ".options reltol=1e-4 vntol=1e-7"
 
 
 def block_jobs(run_dir, header, netlist, levels=None):
     """The decks that give the model its parameters, as jobs for spice.run_all: the blocks,
     the linearity and the transfer runs (at levels, V about vcm, or at the deck's own)."""
     return [
-        (spice.corner_deck(BLOCKS_DECK, header, netlist), os.path.join(run_dir, "blocks"),
-         "blocks", BLOCK_FIGURES),
+        blocks_job(run_dir, header, netlist),
         (spice.corner_deck(LINEARITY_DECK, header, netlist), os.path.join(run_dir, "linearity"),
          "linearity", LINEARITY_FIGURES),
     ] + transfer_jobs(run_dir, header, netlist, model_transfer_lines(levels))
 
 
 def model_transfer_lines(levels=None):
-    """The transfer deck's lines that the model's own runs replace: both histories at the
-    model's tolerance, and its levels, if given."""
+    """The transfer deck's lines that the model's own runs replace: both histories, and its
+    levels, if given."""
     lines = dict(transfer.history_line(MODEL_HISTORIES))
-    lines[".options reltol"] = MODEL_TRANSFER_OPTIONS
     if levels is not None:
         lines["foreach u"] = "foreach u " + " ".join(f"{u:g}" for u in sorted(levels))
     return lines
@@ -92,10 +88,16 @@ def white_density(path, f_hz=NOISE_HZ):
     return float(np.exp(np.interp(np.log(f_hz), np.log(f), np.log(v)))) ** 2
 
 
-def parameters(run_dir, results, temp_c, levels=None):
-    """Parameters from the figures and files of the block runs (results: block_jobs' figures,
-    in order; levels as given to block_jobs)."""
-    b, linearity = results[0], results[1]
+def blocks_job(run_dir, header, netlist):
+    """The block deck (curves, capacitors, noise of both integrators) as a job for spice.run_all."""
+    return (spice.corner_deck(BLOCKS_DECK, header, netlist), os.path.join(run_dir, "blocks"),
+            "blocks", BLOCK_FIGURES)
+
+
+def block_parameters(run_dir, b, temp_c):
+    """Parameters from the block deck alone (b: its figures): both inverters' curves, the
+    capacitors, the comparator's threshold and the inverters' noise; int1's input a clock is
+    exactly Cs1 (u - Vref y)."""
     bdir = os.path.join(run_dir, "blocks")
     int1 = read_curve(os.path.join(bdir, "curve1"), b["vm1_v"])
     int2 = read_curve(os.path.join(bdir, "curve2"), b["vm2_v"])
@@ -122,32 +124,40 @@ def parameters(run_dir, results, temp_c, levels=None):
     az2 = sampled_noise(s2, b["gm2_s"], load2 + cvg2 - ci2, 1.0)
     in2 = sampled_noise(s2, b["gm2_s"], load2 + ci2 * (1 - beta2), beta2)
 
+    return Parameters(
+        int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,
+        threshold=b["vtrip_v"] - b["vm2_v"],
+        temp_c=temp_c,
+        noise_az1=az1, noise_int1=in1, noise_az2=az2, noise_int2=in2,
+        notes={"noise1_v2hz": s1, "noise2_v2hz": s2, "vm1_v": b["vm1_v"], "vm2_v": b["vm2_v"]})
+
+
+def parameters(run_dir, results, temp_c, levels=None):
+    """Parameters from the figures and files of the block runs (results: block_jobs' figures,
+    in order; levels as given to block_jobs): the block deck's, then int1's residual drift and
+    its measured input a clock."""
+    b, lin = results[0], results[1]
+    p = block_parameters(run_dir, b, temp_c)
+
     # int1's residual drift a clock at three states, less what its static curve accounts for
     # The linearity run holds u = y, so a clock moves X1 by (Cvg1 - Ci1)/Ci1 e1(X1) plus the
     # switches' share d(X1); a parabola through the three shares gives d.
-    lin = linearity
     xs = np.array([lin["x1_lo_v"], lin["x1_mid_v"], lin["x1_hi_v"]])
     drift = LINEARITY_A1 * 1e-3 * np.array([lin["vos_lo_mv"], lin["vos_mid_mv"],
                                             lin["vos_hi_mv"]])
-    static = (cvg1 - ci1) / ci1 * np.array([int1.error(x) for x in xs])
+    static = (p.cvg1 - p.ci1) / p.ci1 * np.array([p.int1.error(x) for x in xs])
     switches = drift - static
     c2, c1, c0 = np.polyfit(xs, switches, 2)
 
     # int1's input a clock, measured
     table = transfer_from_points(transfer_points(run_dir, levels, MODEL_HISTORIES),
-                                 Integrator(int1, ci1, cvg1), cs1)
+                                 Integrator(p.int1, p.ci1, p.cvg1), p.cs1)
 
-    return Parameters(
-        int1=int1, int2=int2, cs1=cs1, ci1=ci1, cvg1=cvg1, c2a=c2a, c2b=c2b, ci2=ci2, cvg2=cvg2,
-        threshold=b["vtrip_v"] - b["vm2_v"],
-        injection=(float(c0), float(c1), float(c2)),
-        injection_span=(float(xs.min()) - 0.05, float(xs.max()) + 0.05),
-        transfer=table,
-        temp_c=temp_c,
-        noise_az1=az1, noise_int1=in1, noise_az2=az2, noise_int2=in2,
-        notes={"noise1_v2hz": s1, "noise2_v2hz": s2, "drift_v": drift.tolist(),
-               "static_v": static.tolist(), "x1_states_v": xs.tolist(),
-               "vm1_v": b["vm1_v"], "vm2_v": b["vm2_v"]})
+    notes = dict(p.notes, drift_v=drift.tolist(), static_v=static.tolist(),
+                 x1_states_v=xs.tolist())
+    return replace(p, injection=(float(c0), float(c1), float(c2)),
+                   injection_span=(float(xs.min()) - 0.05, float(xs.max()) + 0.05),
+                   transfer=table, notes=notes)
 
 
 def corner_parameters(run_dir, header, netlist, temp_c):

@@ -85,7 +85,7 @@ class Integrator:
 # ---- int1's measured transfer ---------------------------------------------------------------
 @dataclass
 class Transfer:
-    """int1's input a clock as the transfer bench measured it: the charge moved into Ci1 is
+    """int1's input a clock as the transfer deck measured it: the charge moved into Ci1 is
     Cs1 q(u, y, X1), with q in V on a grid of input levels u and states X1 for each decision y.
     Between grid points q is interpolated, bilinearly; beyond them it is held. The change
     tables, if given, hold q after a clock of the other decision (y[n-1] = -y[n])."""

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# test_transfer.py     Tests of the transfer bench's reading and the model's table
+# test_transfer.py     Tests of the transfer runs' reading and the model's table
 # ----------------------------------------------------------------------------------------------
 import os
 import re
@@ -250,15 +250,6 @@ def test_deck_runs_one_history_unless_told():
     deck = open(blocks.TRANSFER_DECK).read()
     assert re.search(r"^\s*foreach h 1\s*$", deck, re.M)
     assert blocks.model_transfer_lines()["foreach h"] == "foreach h 1 -1"
-
-
-def test_model_table_runs_at_its_own_tolerance():
-    deck = open(blocks.TRANSFER_DECK).read()
-    assert re.search(r"^\.options reltol=1e-5 ", deck, re.M)
-    job = blocks.transfer_jobs("/tmp/run", blocks.TRANSFER_DECK, blocks.TRANSFER_DECK,
-                               blocks.model_transfer_lines())[0][0]
-    assert blocks.MODEL_TRANSFER_OPTIONS in job and "reltol=1e-5" not in job
-    assert "foreach h 1 -1" in job
 
 
 def test_points_read_both_histories():
