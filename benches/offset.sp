@@ -11,8 +11,8 @@ Bomaz offset: first integrator's input-referred residual offset after auto-zero
 .include ../cells/bomaz_bias.spice
 
 .param tclk = 195.3125n
-.param rstc = 3
-.param nclk = 14
+.param rstc = 1
+.param nclk = 8
 .param vcmv = {vdd/2}
 
 * supplies and bias
@@ -32,7 +32,10 @@ Rrn   vrefn_s vrefn   1k
 Rin   vin_s   vin     1k
 
 * clock, pad capacitance
-Vclk  clk_s   0       PULSE(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
+* The clock starts high, in the auto-zero phase, so that the operating point finds x1's load
+* plate tied to x1. Started low, that plate floated on leakage and rshunt, and one sample in
+* 90 reached its operating point only through the transient fallback.
+Vclk  clk_s   0       PULSE({vddd} 0 {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk  clk_s   clk     1k
 Cclk  clk     0       50f
 
@@ -61,14 +64,16 @@ set num_threads=1
 save v(x1)
 run
 
-* x1 at the end of p2, clocks 5 and 13
-let ta     = 5*195.3125e-9 - 2e-9
-let tb     = 13*195.3125e-9 - 2e-9
+* x1 at the end of p2, clocks 6 and 8
+* The step drifts by about 0.01 mV a clock after reset's release, so the two steps are read
+* five and six clocks after it, at the centre of an eight-clock window, whose mean they give.
+let ta     = 6*195.3125e-9 - 2e-9
+let tb     = 8*195.3125e-9 - 2e-9
 meas tran x1a find v(x1) at=$&ta
 meas tran x1b find v(x1) at=$&tb
 
 * vos = drift / (clocks a1), a1 = 0.25
-let vos_mv = (x1b - x1a)/(8*0.25)*1000
+let vos_mv = (x1b - x1a)/(2*0.25)*1000
 print vos_mv
 .endc
 .end
