@@ -14,6 +14,7 @@ from pathlib import Path
 
 MODULE = "bomaz_seq"
 PORTS = ["vddd", "vss", "clk", "pd", "rst", "rstb", "dv"]  # the cell's port order
+OUTPUT_STAGE = f"{MODULE}_out"  # the gates between the flops and the output ports
 SUPPLY = {"VDD": "vddd", "VSS": "vss"}  # kit cell supply pins to the macro's rails
 
 
@@ -61,6 +62,29 @@ def net_names(module):
         if reserved in taken - set(module["ports"]):
             sys.exit(f"netlist.py: an internal net is called {reserved}")
     return names
+
+
+def output_stage(instances):
+    """The gates from the flops' outputs to the output ports, and the flop nets that feed them.
+
+    The modulator bench runs the RTL in place of the flops and keeps these gates as
+    transistors, so rst, rstb and dv reach the analog core through the cells that drive them.
+    """
+    driver = {drives: (gate, ctype, nodes, inputs)
+              for gate, drives, ctype, nodes, inputs in instances}
+    stage, sources = {}, set()
+    pending = list(PORTS[4:])
+    while pending:
+        net = pending.pop()
+        if net not in driver:
+            sys.exit(f"netlist.py: an output reaches {net} through gates alone")
+        gate, ctype, nodes, inputs = driver[net]
+        if not gate:
+            sources.add(net)
+        elif net not in stage:
+            stage[net] = (ctype, nodes)
+            pending += inputs
+    return sorted(sources), sorted((net, *cell) for net, cell in stage.items())
 
 
 def file_id(path):
@@ -113,8 +137,11 @@ def main():
                 nodes.append(names[bits[0]])
             else:
                 nodes.append(f"nc_{spice_name(drives)}_{pin}")  # pin left open by Yosys
-        instances.append(("CLK" not in conn, drives, ctype, nodes))
+        inputs = [names[conn[p][0]] for p, d in cell["port_directions"].items()
+                  if d == "input" and conn.get(p)]
+        instances.append(("CLK" not in conn, drives, ctype, nodes, inputs))
     instances.sort()  # flops first, then gates, each by the net they drive
+    sources, stage = output_stage(instances)
 
     used = sorted({i[2] for i in instances})
     count = {t: sum(1 for i in instances if i[2] == t) for t in used}
@@ -146,9 +173,20 @@ def main():
         "",
         f".subckt {MODULE} {' '.join(PORTS)}",
     ]
-    for _, drives, ctype, nodes in instances:
+    for _, drives, ctype, nodes, _ in instances:
         lines.append(f"Xd_{spice_name(drives)} {' '.join(nodes)} {ctype}")
-    lines += [f".ends {MODULE}", "", f"* Kit cells used by {MODULE} (from {kit_file})", ""]
+    lines += [f".ends {MODULE}", ""]
+
+    # output stage alone, for a bench that runs the RTL in place of the flops
+    stage_ports = PORTS[:2] + sources + PORTS[4:]
+    lines += [
+        f"* {OUTPUT_STAGE}: {MODULE}'s gates from its flops' outputs ({' '.join(sources)}) to its",
+        "* output ports, the same instances as above.",
+        f".subckt {OUTPUT_STAGE} {' '.join(stage_ports)}",
+    ]
+    for drives, ctype, nodes in stage:
+        lines.append(f"Xd_{spice_name(drives)} {' '.join(nodes)} {ctype}")
+    lines += [f".ends {OUTPUT_STAGE}", "", f"* Kit cells used by {MODULE} (from {kit_file})", ""]
     for t in used:
         lines += [kit[t][1], ""]
 
