@@ -19,6 +19,9 @@ Aseqout [rstb_d dv_d]   [rstb_q dv_q]           seq_out
 Xseq    vddd vss dv_q rstb_q rst rstb dv                                             bomaz_seq_out
 Xcore   vdda vddd vss vin vcm vrefp vrefn ibias clk pd rst rstb bs                   bomaz_core
 
+* the eight flops' clock pins, 2.77 fF each (typical Liberty), so clk's edges keep their time
+Cseqclk clk     vss     22f
+
 * flop timing
 * The RTL has no delays, so d_cosim adds sg13g2_dfrbpq_1's clock-to-Q and the output bridge its
 * edge (typical Liberty, 0.6 ns clock slew into 6 fF); the input bridge adds 1 ps, its least.
