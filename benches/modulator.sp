@@ -88,6 +88,9 @@ run
 wrdata modulator.dat v(clk) v(pd) v(dv) v(bs) v(xtop.xcore.x1) v(xtop.xcore.x2)
 
 * active power from data-valid on
+* The sequencer's flops and inner gates run as RTL here, so their share of vddd is not in
+* p_active_uw: 0.929 uW at tt, with them on a supply of their own in a copy of the transistor
+* deck (commit a2b48c9).
 let pin_w = -v(vdda)*i(Vdda) - v(vddd)*i(Vddd) - v(vcm)*i(Vcm) - v(vrefp)*i(Vrp) - v(vrefn)*i(Vrn)
 let half  = v(vddd)[0]/2
 meas tran t_dv when v(dv)=$&half rise=1
