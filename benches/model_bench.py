@@ -141,8 +141,6 @@ def main():
     spread = max(float(np.ptp(m)) for m in memory)
     print(f"memory_mv = {1e3 * np.mean(memory):.4f}")
     print(f"memory_spread_mv = {1e3 * spread:.4f}")
-    print(f"leak1 = {p.injection[1]:.5f}")
-    print(f"drift1_mv = {1e3 * p.injection[0]:.4f}")
     print("note: the inverter noise term is an estimate (white .noise floor times each "
           "phase's closed-loop bandwidth), and so is its share of sndr_db")
 

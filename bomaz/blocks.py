@@ -12,25 +12,19 @@ from .model import (Integrator, Inverter, ModelError, Parameters, sampled_noise,
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS_DECK = os.path.join(ROOT, "benches", "model_blocks.sp")
-LINEARITY_DECK = os.path.join(ROOT, "benches", "linearity.sp")
 TRANSFER_DECK = os.path.join(ROOT, "benches", "transfer.sp")
 
 BLOCK_FIGURES = ["vtrip_v", "vm1_v", "vm2_v", "gm1_s", "gm2_s", "cs1_f", "ci1_f", "cx1_f",
                  "cvg1_f", "caz1_f", "c2a_f", "c2b_f", "ci2_f", "cx2_f", "cvg2_f"]
-LINEARITY_FIGURES = ["x1_lo_v", "x1_mid_v", "x1_hi_v", "vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]
-LINEARITY_A1 = 0.25                      # the a1 that linearity.sp divides its drift by
 NOISE_HZ = 2.56e6                        # white floor read at fs/2, above the 1/f corner
 MODEL_HISTORIES = (1, -1)                # the model's table after both decisions before
 
 
 def block_jobs(run_dir, header, netlist, levels=None):
-    """The decks that give the model its parameters, as jobs for spice.run_all: the blocks,
-    the linearity and the transfer runs (at levels, V about vcm, or at the deck's own)."""
-    return [
-        blocks_job(run_dir, header, netlist),
-        (spice.corner_deck(LINEARITY_DECK, header, netlist), os.path.join(run_dir, "linearity"),
-         "linearity", LINEARITY_FIGURES),
-    ] + transfer_jobs(run_dir, header, netlist, model_transfer_lines(levels))
+    """The decks that give the model its parameters, as jobs for spice.run_all: the blocks and
+    the transfer runs (at levels, V about vcm, or at the deck's own)."""
+    return [blocks_job(run_dir, header, netlist)] + transfer_jobs(
+        run_dir, header, netlist, model_transfer_lines(levels))
 
 
 def model_transfer_lines(levels=None):
@@ -134,30 +128,12 @@ def block_parameters(run_dir, b, temp_c):
 
 def parameters(run_dir, results, temp_c, levels=None):
     """Parameters from the figures and files of the block runs (results: block_jobs' figures,
-    in order; levels as given to block_jobs): the block deck's, then int1's residual drift and
-    its measured input a clock."""
-    b, lin = results[0], results[1]
-    p = block_parameters(run_dir, b, temp_c)
-
-    # int1's residual drift a clock at three states, less what its static curve accounts for
-    # The linearity run holds u = y, so a clock moves X1 by (Cvg1 - Ci1)/Ci1 e1(X1) plus the
-    # switches' share d(X1); a parabola through the three shares gives d.
-    xs = np.array([lin["x1_lo_v"], lin["x1_mid_v"], lin["x1_hi_v"]])
-    drift = LINEARITY_A1 * 1e-3 * np.array([lin["vos_lo_mv"], lin["vos_mid_mv"],
-                                            lin["vos_hi_mv"]])
-    static = (p.cvg1 - p.ci1) / p.ci1 * np.array([p.int1.error(x) for x in xs])
-    switches = drift - static
-    c2, c1, c0 = np.polyfit(xs, switches, 2)
-
-    # int1's input a clock, measured
+    in order; levels as given to block_jobs): the block deck's, and int1's measured input a
+    clock, which holds its switches' residual drift."""
+    p = block_parameters(run_dir, results[0], temp_c)
     table = transfer_from_points(transfer_points(run_dir, levels, MODEL_HISTORIES),
                                  Integrator(p.int1, p.ci1, p.cvg1), p.cs1)
-
-    notes = dict(p.notes, drift_v=drift.tolist(), static_v=static.tolist(),
-                 x1_states_v=xs.tolist())
-    return replace(p, injection=(float(c0), float(c1), float(c2)),
-                   injection_span=(float(xs.min()) - 0.05, float(xs.max()) + 0.05),
-                   transfer=table, notes=notes)
+    return replace(p, transfer=table)
 
 
 def corner_parameters(run_dir, header, netlist, temp_c):
