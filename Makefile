@@ -51,3 +51,16 @@ spectrum: seq-netlist layout
 	@for c in tt slow fast; do echo $$c; done | \
 	    xargs -P 3 -n 1 sh -c '$(SIGNOFF) sim $(SPECTRUM) spectrum --corner $$0 --samples 0 \
 	        --out build/spectrum/$$0 > build/spectrum/$$0.log 2>&1; echo "spectrum $$0 exit $$?"'
+
+# ---- power-down pulse and overload, outside CI -----------------------------------------------
+# tt, slow and fast, two at a time, one thread each; each run's figures land in build/pdpulse/
+# or build/overload/.
+LONGRUNS ?= longruns/bomaz_longruns.toml
+LCORNERS ?= tt slow fast
+
+.PHONY: pdpulse overload
+pdpulse overload: seq-netlist layout
+	@mkdir -p build/$@
+	@for c in $(LCORNERS); do echo $$c; done | \
+	    xargs -P 2 -n 1 sh -c '$(SIGNOFF) sim $(LONGRUNS) $@ --corner $$0 --samples 0 \
+	        --out build/$@/$$0 > build/$@/$$0.log 2>&1; echo "$@ $$0 exit $$?"'

@@ -18,6 +18,16 @@ def sinc2_taps(n=TAPS):
     return w / w.sum()
 
 
+def plus_minus(b):
+    """Bits as +-1, from +-1 or 0/1; anything else is no bitstream."""
+    levels = set(np.unique(b).tolist())
+    if levels <= {0.0, 1.0} and 0.0 in levels:
+        return 2.0 * b - 1.0
+    if not levels <= {-1.0, 1.0}:
+        raise RecordError(f"not a bitstream: levels {sorted(levels)} (expected +-1 or 0/1)")
+    return b
+
+
 def sinc2_density(bits):
     """DC density of a bitstream in FS, from its first TAPS bits.
 
@@ -31,15 +41,37 @@ def sinc2_density(bits):
     if b.size < TAPS:
         raise RecordError(
             f"truncated record: {b.size} bits follow data-valid, the sinc2 density needs {TAPS}")
-    b = b[:TAPS]
-    levels = set(np.unique(b).tolist())
-    if levels <= {0.0, 1.0} and 0.0 in levels:
-        b = 2.0 * b - 1.0
-    elif not levels <= {-1.0, 1.0}:
-        raise RecordError(f"not a bitstream: levels {sorted(levels)} (expected +-1 or 0/1)")
-    return float(np.dot(sinc2_taps(), b))
+    return float(np.dot(sinc2_taps(), plus_minus(b[:TAPS])))
 
 
 def density_to_volts(density, vcm):
     """The input that a density stands for: vcm + density * FS."""
     return vcm + density * FS_V
+
+
+def sinc2_windows(bits):
+    """The sinc2 density of every TAPS-bit window, the k-th starting at bit k."""
+    b = np.asarray(bits, dtype=float).ravel()
+    if b.size < TAPS:
+        raise RecordError(f"truncated record: {b.size} bits, a window needs {TAPS}")
+    return np.convolve(plus_minus(b), sinc2_taps()[::-1], mode="valid")
+
+
+def settling(bits, step, tolerance=0.02, hold=TAPS):
+    """(clocks, settled): how many clocks after bit `step` the windows settle, and where.
+
+    The settled value is the mean of the last `hold` windows. clocks counts from bit `step` to
+    the first window from which on every window lies within `tolerance` of it; it is negative
+    when windows that still hold a few of the bits before `step` already do. A record that
+    settles later than `hold` windows before its end cannot show it, and is an error.
+    """
+    windows = sinc2_windows(bits)
+    if windows.size < hold or step >= windows.size:
+        raise RecordError(f"{len(bits)} bits: too short to show settling after bit {step}")
+    settled = float(np.mean(windows[-hold:]))
+    off = np.nonzero(np.abs(windows - settled) > tolerance)[0]
+    first = int(off[-1]) + 1 if off.size else 0
+    if first > windows.size - hold:
+        raise RecordError(f"not settled: window {first} of {windows.size} is the first of the "
+                          f"last run within {tolerance} FS, {hold} wanted")
+    return first - step, settled

@@ -72,11 +72,55 @@ def valid_clocks_and_bits(rec, vdd, from_enable=True):
     from_enable=False counts every rising clk edge, for a record with no enable whose dv is a
     marker that the bench drives.
     """
-    edges, dv, bs = clocked_bits(rec, vdd, from_enable)
+    _, dv, bs = clocked_bits(rec, vdd, from_enable)
+    return after_dv(dv, bs)
+
+
+def after_dv(dv, bs, where=""):
+    """(clocks to data-valid, bits from it on as +-1), from the 0/1 values read at the edges."""
     high = np.nonzero(dv)[0]
     if high.size == 0:
-        raise RecordError(f"dv never rises in {edges.size} clocks")
+        raise RecordError(f"dv never rises{where} in {dv.size} clocks")
     first = int(high[0])
     if not dv[first:].all():
-        raise RecordError("dv falls again after it rose")
+        raise RecordError(f"dv falls again after it rose{where}")
     return first + 1, 2 * bs[first:] - 1
+
+
+def wake_after_pulse(rec, vdd):
+    """The whole macro's record around a pulse of pd raised mid-record.
+
+    Returns (valid_clocks, bits_before, dv_fall_s, pd_clocks, wake_clocks, bits): data-valid's
+    clock after the first enable and the bits read before pd rose again; dv's fall after pd's
+    rise and the clock edges read while pd was high (dv low at each); data-valid's clock after
+    pd's second fall and the bits from it on as +-1.
+    """
+    t = rec["time"]
+    half = vdd / 2
+    falls = crossings(t, rec["pd"], half, rising=False)
+    rises = crossings(t, rec["pd"], half, rising=True)
+    if falls.size == 0:
+        raise RecordError("pd never falls: the record holds no enable")
+    rises = rises[rises > falls[0]]
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise RecordError("pd is not raised and lowered again after the enable")
+    up = rises[0]
+    down = falls[falls > up][0]
+
+    edges = crossings(t, rec["clk"], half, rising=True)
+    when = edges - SETUP_S
+    dv = (np.interp(when, t, rec["dv"]) > half).astype(int)
+    bs = (np.interp(when, t, rec["bs"]) > half).astype(int)
+    before = (edges > falls[0]) & (edges < up)
+    during = (edges > up) & (edges < down)
+    after = edges > down
+
+    valid, bits_before = after_dv(dv[before], bs[before], " before the pulse")
+    if dv[during].any():
+        raise RecordError("dv read high at a clock edge while pd was high")
+    dv_falls = crossings(t, rec["dv"], half, rising=False)
+    dv_falls = dv_falls[dv_falls > falls[0]]
+    if dv_falls.size == 0:
+        raise RecordError("dv never falls after the enable")
+    wake, bits = after_dv(dv[after], bs[after], " after the pulse")
+    return valid, bits_before.size, float(dv_falls[0] - up), int(during.sum()), wake, bits

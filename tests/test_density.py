@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bomaz.density import RecordError, sinc2_density, sinc2_taps
+from bomaz.density import RecordError, settling, sinc2_density, sinc2_taps, sinc2_windows
 from bitstreams import first_order_bits
 
 
@@ -53,3 +53,37 @@ def test_short_or_empty_record_fails_clearly(n):
 def test_non_bitstream_fails():
     with pytest.raises(RecordError, match="not a bitstream"):
         sinc2_density(np.linspace(-1, 1, 128))
+
+
+def test_each_window_is_the_density_from_its_first_bit():
+    bits = first_order_bits(0.25, 300)
+    windows = sinc2_windows(bits)
+    assert windows.size == 300 - 127
+    for k in (0, 17, 172):
+        assert windows[k] == pytest.approx(sinc2_density(bits[k:]))
+
+
+def test_settling_of_a_step_after_an_overload():
+    # A window that still holds the overload's last m bits, at weights 1 to m, lies about
+    # 0.75 m (m + 1) / 8320 FS below -0.25: within 0.02 FS up to m = 14.
+    bits = np.concatenate([-np.ones(64), first_order_bits(-0.25, 400)])
+    clocks, settled = settling(bits, 64)
+    assert settled == pytest.approx(-0.25, abs=1e-3)
+    assert clocks == -14
+
+
+def test_a_record_that_never_settles_fails():
+    bits = np.concatenate([-np.ones(64), first_order_bits(-0.25, 300), first_order_bits(0.25, 100)])
+    with pytest.raises(RecordError, match="not settled"):
+        settling(bits, 64)
+
+
+@pytest.mark.parametrize("n", [0, 100, 200])
+def test_a_short_record_cannot_show_settling(n):
+    with pytest.raises(RecordError, match="truncated|too short"):
+        settling(first_order_bits(-0.25, n), 64)
+
+
+def test_garbled_bits_give_no_windows():
+    with pytest.raises(RecordError, match="not a bitstream"):
+        sinc2_windows(np.linspace(-1, 1, 300))

@@ -8,8 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from bomaz.density import RecordError
-from bomaz.record import MODULATOR_COLUMNS, read_wrdata, valid_clocks_and_bits
+from bomaz.density import RecordError, sinc2_density
+from bomaz.record import (MODULATOR_COLUMNS, read_wrdata, valid_clocks_and_bits,
+                          wake_after_pulse)
 from bitstreams import first_order_bits
 
 T = 195.3125e-9
@@ -122,3 +123,58 @@ def test_post_script_fails_without_the_sign_off_environment(tmp_path):
     res = post_script(env, cwd=str(tmp_path))
     assert res.returncode != 0
     assert "density =" not in res.stdout
+
+
+def pulse_record(first=140, hold=3, wake=27, after=130, dv_edge=27, dv_in_pd=False):
+    """pd falls a quarter period after edge 4, rises `first` clocks later and falls again `hold`
+    clocks after that; dv rises as in synthetic_record after each fall (edges dv_edge and wake)
+    and falls 2 ns after pd rises; bs holds a first-order stream at +0.25 FS throughout."""
+    lead = 4
+    nclk = lead + first + hold + after + wake + 2
+    t = np.arange(0.0, nclk * T, 1e-9)
+    clk = np.where(np.mod(t, T) < T / 2, VDD, 0.0)
+    tpd = lead * T + T / 4
+    tup = tpd + first * T
+    twake = tup + hold * T
+    pd = np.where((t < tpd) | ((t >= tup) & (t < twake)), VDD, 0.0)
+    rise1 = (lead + dv_edge - 1) * T + 3e-9
+    rise2 = (lead + first + hold + wake - 1) * T + 3e-9
+    high = ((t > rise1) & (t < tup + 2e-9)) | (t > rise2)
+    if dv_in_pd:
+        high |= (t > tup) & (t < twake)
+    dv = np.where(high, VDD, 0.0)
+    bits = first_order_bits(0.25, nclk)
+    bs = np.zeros_like(t)
+    for j, b in enumerate(bits):
+        bs[t >= j * T + T / 2 + 3e-9] = VDD if b > 0 else 0.0
+    return {"time": t, "clk": clk, "pd": pd, "dv": dv, "bs": bs}
+
+
+def test_wake_after_a_pulse_is_counted_from_pds_second_fall():
+    valid, before, dv_fall_s, pd_clocks, wake, bits = wake_after_pulse(pulse_record(), VDD)
+    assert valid == 27
+    assert before == 140 - 27 + 1
+    assert dv_fall_s == pytest.approx(2e-9, abs=0.1e-9)
+    assert pd_clocks == 3
+    assert wake == 27
+    assert bits.size == 130 + 2
+    assert sinc2_density(bits) == pytest.approx(0.25, abs=0.02)
+
+
+def test_dv_high_while_pd_is_high_is_an_error():
+    with pytest.raises(RecordError, match="while pd was high"):
+        wake_after_pulse(pulse_record(dv_in_pd=True), VDD)
+
+
+def test_record_that_ends_in_the_pulse_is_an_error():
+    rec = pulse_record()
+    keep = rec["time"] < (4 + 140 + 1) * T
+    with pytest.raises(RecordError, match="not raised and lowered again"):
+        wake_after_pulse({k: v[keep] for k, v in rec.items()}, VDD)
+
+
+def test_record_without_a_second_data_valid_is_an_error():
+    rec = pulse_record()
+    keep = rec["time"] < (4 + 140 + 3 + 20) * T
+    with pytest.raises(RecordError, match="dv never rises after the pulse"):
+        wake_after_pulse({k: v[keep] for k, v in rec.items()}, VDD)

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------------------------
+# pdpulse_bench.py     Power-down pulse mid-record, then wake-up
+# ----------------------------------------------------------------------------------------------
+import os
+import re
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bomaz import blocks, spice  # noqa: E402
+from bomaz.density import TAPS, RecordError, sinc2_density  # noqa: E402
+from bomaz.record import read_wrdata, wake_after_pulse  # noqa: E402
+
+DECK    = os.path.join(blocks.ROOT, "benches", "pdpulse.sp")
+COLUMNS = ["clk", "pd", "dv", "bs"]
+CHUNK   = 64                             # clocks between rewrites of the record
+TEXT    = open(DECK).read()
+TCLK_S  = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9
+CLOCKS  = sum(int(re.search(rf"^\.param {name}\s*=\s*(\d+)", TEXT, re.M).group(1))
+              for name in ("lead", "first", "hold", "after"))
+
+
+def reached(record):
+    try:
+        t = read_wrdata(record, COLUMNS)["time"][-1]
+    except (RecordError, OSError, ValueError):
+        return "no record written"
+    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / TCLK_S)} of {CLOCKS}"
+
+
+def main():
+    run_dir, header, netlist, vddd = spice.bench_environment("DIR", "HEADER", "NETLIST", "VDDD")
+    record = os.path.join(run_dir, "pdpulse.dat")
+    text = spice.corner_deck(DECK, header, netlist, replace={
+        "run": spice.chunked_control("v(clk) v(pd) v(dv) v(bs)", "pdpulse.dat", TCLK_S, CLOCKS,
+                                     CHUNK),
+        "wrdata ": ""})
+    try:
+        try:
+            spice.run_all([(text, run_dir, "pdpulse", [])])
+        except spice.SpiceError as err:
+            raise spice.SpiceError(f"{err}; {reached(record)}") from err
+        finally:
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+
+        rec = read_wrdata(record, COLUMNS)
+        valid, before, dv_fall_s, pd_clocks, wake, bits = wake_after_pulse(rec, float(vddd))
+        if before < TAPS:
+            raise RecordError(f"{before} valid bits before pd rose, {TAPS} wanted")
+        density = sinc2_density(bits)
+    except (spice.SpiceError, RecordError, OSError, ValueError) as err:
+        print(f"ERROR: pdpulse bench: {err}", file=sys.stderr)
+        return 1
+
+    print(f"valid_clocks = {valid}")
+    print(f"bits_before_pulse = {before}")
+    print(f"dv_fall_ns = {dv_fall_s * 1e9:.2f}")
+    print(f"pd_clocks = {pd_clocks}")
+    print(f"wake_clocks = {wake}")
+    print(f"bits_after_wake = {bits.size}")
+    print(f"density_after_wake = {density:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
