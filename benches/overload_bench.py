@@ -29,7 +29,7 @@ def reached(record):
         t = read_wrdata(record, COLUMNS)["time"][-1]
     except (RecordError, OSError, ValueError):
         return "no record written"
-    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / TCLK_S)} of {CLOCKS}"
+    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / TCLK_S + 1e-3)} of {CLOCKS}"
 
 
 def main():

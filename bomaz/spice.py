@@ -121,7 +121,8 @@ def chunked_control(vectors, record, tclk, clocks, chunk):
 
     The record goes through a temporary file and a rename, so it is never read half written.
     After a piece that ends early (an aborted step) the run quits: a `resume` would restart the
-    transient from time zero.
+    transient from time zero. reached is cleared before each check, because a piece that
+    aborts at its operating point leaves no time vector and a failed `let` keeps the old value.
     """
     lines = []
     ends = list(range(chunk, clocks, chunk)) + [clocks]
@@ -132,6 +133,7 @@ def chunked_control(vectors, record, tclk, clocks, chunk):
         lines.append(f"wrdata {record}.part {vectors}")
         lines.append(f"shell mv {record}.part {record}")
         if end < clocks:
+            lines.append("let reached = 0")
             lines.append("let reached = time[length(time) - 1]")
             lines.append(f"if reached < {end * tclk:.9e}")
             lines.append("  quit")

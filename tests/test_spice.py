@@ -56,6 +56,9 @@ def test_chunked_control_rewrites_the_record_and_quits_early():
     assert lines.count("resume") == 2
     assert lines.count("shell mv rec.dat.part rec.dat") == 3
     assert lines.count("  quit") == 2
+    # a piece that aborts at its operating point leaves no time vector: reached reads 0
+    first_check = lines.index("let reached = time[length(time) - 1]")
+    assert lines[first_check - 1] == "let reached = 0"
     # the last piece runs to the deck's own end, with no stop and no check after it
     assert lines[-3:] == ["resume", "wrdata rec.dat.part v(bs)", "shell mv rec.dat.part rec.dat"]
 
