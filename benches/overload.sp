@@ -6,8 +6,8 @@ Bomaz overload: the analog core at -1.2 FS for 64 clocks, then at -0.25 FS
 .include reference.spice
 
 * solver
-* Sparse in place of the sign-off's KLU: long runs of the core stopped on quiet nodes under KLU
-* where Sparse ran the same decks to their end (review finding R21).
+* Sparse in place of the sign-off's KLU, which stopped long runs on quiet nodes (ibias, vcm)
+* that Sparse ran to their end (review finding R21).
 .option sparse
 
 * timing

@@ -6,8 +6,8 @@ Bomaz pdpulse: the whole macro at +0.25 FS, pd raised for three clocks mid-recor
 .include reference.spice
 
 * solver
-* Sparse in place of the sign-off's KLU: this deck stopped on vcm under KLU and ran to its end
-* under Sparse (review finding R21).
+* Sparse in place of the sign-off's KLU, which stopped long runs on quiet nodes (ibias, vcm)
+* that Sparse ran to their end (review finding R21).
 .option sparse
 
 * timing
