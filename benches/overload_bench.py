@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bomaz import blocks, spice  # noqa: E402
 from bomaz.density import RecordError, settling  # noqa: E402
-from bomaz.record import read_wrdata, valid_clocks_and_bits  # noqa: E402
+from bomaz.record import reach, read_wrdata, valid_clocks_and_bits  # noqa: E402
 
 DECK      = os.path.join(blocks.ROOT, "benches", "overload.sp")
 COLUMNS   = ["clk", "dv", "bs"]
@@ -24,14 +24,6 @@ RESET, OVER, AFTER = (int(re.search(rf"^\.param {name}\s*=\s*(\d+)", TEXT, re.M)
 CLOCKS    = RESET + RELEASE + OVER + AFTER + 2
 
 
-def reached(record):
-    try:
-        t = read_wrdata(record, COLUMNS)["time"][-1]
-    except (RecordError, OSError, ValueError):
-        return "no record written"
-    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / TCLK_S + 1e-3)} of {CLOCKS}"
-
-
 def main():
     run_dir, header, netlist, vddd = spice.bench_environment("DIR", "HEADER", "NETLIST", "VDDD")
     record = os.path.join(run_dir, "overload.dat")
@@ -42,7 +34,7 @@ def main():
         try:
             spice.run_all([(text, run_dir, "overload", [])])
         except spice.SpiceError as err:
-            raise spice.SpiceError(f"{err}; {reached(record)}") from err
+            raise spice.SpiceError(f"{err}; {reach(record, TCLK_S, CLOCKS)}") from err
         finally:
             used = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")

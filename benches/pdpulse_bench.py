@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bomaz import blocks, spice  # noqa: E402
 from bomaz.density import TAPS, RecordError, sinc2_density  # noqa: E402
-from bomaz.record import read_wrdata, wake_after_pulse  # noqa: E402
+from bomaz.record import reach, read_wrdata, wake_after_pulse  # noqa: E402
 
 DECK    = os.path.join(blocks.ROOT, "benches", "pdpulse.sp")
 COLUMNS = ["clk", "pd", "dv", "bs"]
@@ -19,14 +19,6 @@ TEXT    = open(DECK).read()
 TCLK_S  = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9
 CLOCKS  = sum(int(re.search(rf"^\.param {name}\s*=\s*(\d+)", TEXT, re.M).group(1))
               for name in ("lead", "first", "hold", "after"))
-
-
-def reached(record):
-    try:
-        t = read_wrdata(record, COLUMNS)["time"][-1]
-    except (RecordError, OSError, ValueError):
-        return "no record written"
-    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / TCLK_S + 1e-3)} of {CLOCKS}"
 
 
 def main():
@@ -40,7 +32,7 @@ def main():
         try:
             spice.run_all([(text, run_dir, "pdpulse", [])])
         except spice.SpiceError as err:
-            raise spice.SpiceError(f"{err}; {reached(record)}") from err
+            raise spice.SpiceError(f"{err}; {reach(record, TCLK_S, CLOCKS)}") from err
         finally:
             used = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")

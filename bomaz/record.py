@@ -124,3 +124,14 @@ def wake_after_pulse(rec, vdd):
         raise RecordError("dv never falls after the enable")
     wake, bits = after_dv(dv[after], bs[after], " after the pulse")
     return valid, bits_before.size, float(dv_falls[0] - up), int(during.sum()), wake, bits
+
+
+def reach(path, tclk_s, clocks):
+    """Where the record that a stopped run left ends, for its error message."""
+    try:
+        with open(path) as f:
+            last = f.read().split("\n")
+        t = float([line for line in last if line.strip()][-1].split()[0])
+    except (OSError, ValueError, IndexError):
+        return "no record written"
+    return f"the record reaches {t * 1e6:.3f} us, clock {int(t / tclk_s + 1e-3)} of {clocks}"

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from bomaz.density import RecordError, sinc2_density
-from bomaz.record import (MODULATOR_COLUMNS, read_wrdata, valid_clocks_and_bits,
+from bomaz.record import (MODULATOR_COLUMNS, reach, read_wrdata, valid_clocks_and_bits,
                           wake_after_pulse)
 from bitstreams import first_order_bits
 
@@ -178,3 +178,12 @@ def test_record_without_a_second_data_valid_is_an_error():
     keep = rec["time"] < (4 + 140 + 3 + 20) * T
     with pytest.raises(RecordError, match="dv never rises after the pulse"):
         wake_after_pulse({k: v[keep] for k, v in rec.items()}, VDD)
+
+
+def test_reach_names_the_last_clock_of_a_stopped_record(tmp_path):
+    rec = tmp_path / "run.dat"
+    rec.write_text(" 1.0e-06  0.1\n 1.953125e-06  0.2\n")
+    assert reach(str(rec), 195.3125e-9, 20).endswith("clock 10 of 20")
+    assert reach(str(tmp_path / "none.dat"), 195.3125e-9, 20) == "no record written"
+    (tmp_path / "garbled.dat").write_text("time x\n")
+    assert reach(str(tmp_path / "garbled.dat"), 195.3125e-9, 20) == "no record written"
