@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------------------------
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bomaz import blocks, spice  # noqa: E402
 from bomaz.density import RecordError, settling  # noqa: E402
-from bomaz.record import reach, read_wrdata, valid_clocks_and_bits  # noqa: E402
+from bomaz.record import read_wrdata, valid_clocks_and_bits  # noqa: E402
 
 DECK      = os.path.join(blocks.ROOT, "benches", "overload.sp")
 COLUMNS   = ["clk", "dv", "bs"]
@@ -26,19 +25,9 @@ CLOCKS    = RESET + RELEASE + OVER + AFTER + 2
 
 def main():
     run_dir, header, netlist, vddd = spice.bench_environment("DIR", "HEADER", "NETLIST", "VDDD")
-    record = os.path.join(run_dir, "overload.dat")
-    text = spice.corner_deck(DECK, header, netlist, replace={
-        "run": spice.chunked_control("v(clk) v(dv) v(bs)", "overload.dat", TCLK_S, CLOCKS, CHUNK),
-        "wrdata ": ""})
     try:
-        try:
-            spice.run_all([(text, run_dir, "overload", [])])
-        except spice.SpiceError as err:
-            raise spice.SpiceError(f"{err}; {reach(record, TCLK_S, CLOCKS)}") from err
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
-
+        record = spice.run_recorded(DECK, header, netlist, run_dir, "overload", "v(clk) v(dv) v(bs)", TCLK_S,
+                                    CLOCKS, CHUNK)
         rec = read_wrdata(record, COLUMNS)
         valid, bits = valid_clocks_and_bits(rec, float(vddd), from_enable=False)
         # clk's first rising edge is at t = 0, and y[0] is read at edge RESET + 1

@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------------------------
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bomaz import blocks, spice  # noqa: E402
 from bomaz.density import TAPS, RecordError, sinc2_density  # noqa: E402
-from bomaz.record import reach, read_wrdata, wake_after_pulse  # noqa: E402
+from bomaz.record import read_wrdata, wake_after_pulse  # noqa: E402
 
 DECK    = os.path.join(blocks.ROOT, "benches", "pdpulse.sp")
 COLUMNS = ["clk", "pd", "dv", "bs"]
@@ -23,20 +22,9 @@ CLOCKS  = sum(int(re.search(rf"^\.param {name}\s*=\s*(\d+)", TEXT, re.M).group(1
 
 def main():
     run_dir, header, netlist, vddd = spice.bench_environment("DIR", "HEADER", "NETLIST", "VDDD")
-    record = os.path.join(run_dir, "pdpulse.dat")
-    text = spice.corner_deck(DECK, header, netlist, replace={
-        "run": spice.chunked_control("v(clk) v(pd) v(dv) v(bs)", "pdpulse.dat", TCLK_S, CLOCKS,
-                                     CHUNK),
-        "wrdata ": ""})
     try:
-        try:
-            spice.run_all([(text, run_dir, "pdpulse", [])])
-        except spice.SpiceError as err:
-            raise spice.SpiceError(f"{err}; {reach(record, TCLK_S, CLOCKS)}") from err
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
-
+        record = spice.run_recorded(DECK, header, netlist, run_dir, "pdpulse",
+                                    "v(clk) v(pd) v(dv) v(bs)", TCLK_S, CLOCKS, CHUNK)
         rec = read_wrdata(record, COLUMNS)
         valid, before, dv_fall_s, pd_clocks, wake, bits = wake_after_pulse(rec, float(vddd))
         if before < TAPS:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -160,3 +161,21 @@ def run_all(jobs):
     if errors:
         raise SpiceError("; ".join(errors))
     return results
+
+
+def run_recorded(deck, header, netlist, run_dir, name, vectors, tclk, clocks, chunk):
+    """Run a long deck whose record (name.dat in run_dir) is rewritten every chunk clocks, and
+    print the run's processor time; returns the record's path. A run that stops raises a
+    SpiceError that says where its record ends."""
+    from .record import reach
+    record = os.path.join(run_dir, f"{name}.dat")
+    text = corner_deck(deck, header, netlist, replace={
+        "run": chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk), "wrdata ": ""})
+    try:
+        run_all([(text, run_dir, name, [])])
+    except SpiceError as err:
+        raise SpiceError(f"{err}; {reach(record, tclk, clocks)}") from err
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    return record
