@@ -5,11 +5,6 @@ Bomaz overload: the analog core at -1.2 FS for 64 clocks, then at -0.25 FS
 .include ../cells/bomaz_top.spice
 .include reference.spice
 
-* solver
-* Sparse in place of the sign-off's KLU, which stopped long runs on quiet nodes (ibias, vcm)
-* that Sparse ran to their end (review finding R21).
-.option sparse
-
 * timing
 * Reset and the dv marker as in the agreement bench. The input holds -1.2 FS from the start and
 * steps to -0.25 FS 64 clocks after the marker, so the record after it holds 64 bits of

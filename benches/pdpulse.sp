@@ -5,11 +5,6 @@ Bomaz pdpulse: the whole macro at +0.25 FS, pd raised for three clocks mid-recor
 .include ../cells/bomaz_top.spice
 .include reference.spice
 
-* solver
-* Sparse in place of the sign-off's KLU, which stopped long runs on quiet nodes (ibias, vcm)
-* that Sparse ran to their end (review finding R21).
-.option sparse
-
 * timing
 * Both falls of pd lie a quarter period after a clk edge, as in the modulator bench. Each stretch
 * leaves room for a legal data-valid at clock 32 and the density's 128 bits.

@@ -24,9 +24,7 @@ RELEASE  = 8                             # clocks from reset's release to the dv
 PHASES   = 8
 COLUMNS  = ["clk", "dv", "bs"]
 CHUNK    = 256                           # clocks between rewrites of the record
-# Both solvers stop now and then with 'timestep too small' at a quiet node, each at one instant
-# of one trajectory that the other passes, so a record that stops is run again on the other.
-SOLVERS  = (".option sparse", ".option klu")
+SOLVERS  = spice.LONG_RUN_SOLVERS
 TEXT     = open(DECK).read()
 RESET    = int(re.search(r"^\.param rstc\s*=\s*(\d+)", TEXT, re.M).group(1))
 TCLK_S   = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9

@@ -163,19 +163,35 @@ def run_all(jobs):
     return results
 
 
+# Long runs on Sparse first, then KLU: each solver now and then stops with 'timestep too small'
+# at one instant of one trajectory (or at the operating point) that the other passes.
+LONG_RUN_SOLVERS = (".option sparse", ".option klu")
+
+
 def run_recorded(deck, header, netlist, run_dir, name, vectors, tclk, clocks, chunk):
-    """Run a long deck whose record (name.dat in run_dir) is rewritten every chunk clocks, and
-    print the run's processor time; returns the record's path. A run that stops raises a
-    SpiceError that says where its record ends."""
+    """Run a long deck whose record (name.dat) is rewritten every chunk clocks, once a solver
+    in turn until one runs to the end, and print the runs' processor time and the attempts;
+    returns the record's path. A run that stops on every solver raises a SpiceError that says
+    where each record ends."""
     from .record import reach
-    record = os.path.join(run_dir, f"{name}.dat")
-    text = corner_deck(deck, header, netlist, replace={
-        "run": chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk), "wrdata ": ""})
+    stops = []
     try:
-        run_all([(text, run_dir, name, [])])
-    except SpiceError as err:
-        raise SpiceError(f"{err}; {reach(record, tclk, clocks)}") from err
+        for k, solver in enumerate(LONG_RUN_SOLVERS):
+            folder = os.path.join(run_dir, f"attempt{k + 1}")
+            record = os.path.join(folder, f"{name}.dat")
+            text = corner_deck(deck, header, netlist, options=solver, replace={
+                "run": chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk),
+                "wrdata ": ""})
+            try:
+                run_all([(text, folder, name, [])])
+                print(f"attempts = {k + 1}")
+                return record
+            except SpiceError as err:
+                stops.append(f"{err}; {reach(record, tclk, clocks)}")
+                if "timestep too small" not in str(err):
+                    break
+                print(f"note: '{solver}' stopped: {stops[-1]}")
+        raise SpiceError(" / ".join(stops))
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
-    return record

@@ -579,9 +579,13 @@ three (the SNDR off by a factor of 2, a swapped bitstream polarity, and the trun
 removed) are patches to bomaz/sndr.py that its own tests must fail; tests/faults/make_sndr_patches.sh
 builds and checks them. A slip in rtl/bomaz_seq.sv that raises dv one clock early must fail the
 sequencer's bench. The circuit fault that must move the model is int2's C2b drawn at C2a's size
-(its line copied from the one above): b2 becomes 0.5 against a1 a2 = 0.125, and the model's SNDR
-must fail. In the run at commit fbc4ac7 every one was caught; the C2b slip gave 61.1 to 62.0 dB
-over the three corners. Two slips in int1 were tried first and not kept, because the model's SNDR hardly
+(its line copied from the one above): b2 becomes 0.5 against a1 a2 = 0.125. In the run at commit
+fbc4ac7 every one was caught; the C2b slip gave the model's SNDR 61.1 to 62.0 dB over the three
+corners. int2's capacitors reach the model only through the block deck (the transfer deck holds
+stand-ins for them), so the fault is now aimed at the loop bench, which runs that deck alone and
+the model noise-free with int1's input exactly Cs1 (u - Vref y) (project row loop_sndr, 68 dB).
+With the slip it reads 65.03 dB at tt, 74.18 dB at slow and 62.76 dB at fast (`signoff sim` on a
+patched copy at commit 4e1260f), against 82.92 dB as drawn at tt; it is caught at tt and fast. Two slips in int1 were tried first and not kept, because the model's SNDR hardly
 moved (model bench on fast-corner netlists edited by hand): its N cascodes at 0.5 um gave
 72.88 dB against 72.93 dB, and both cascodes at 0.13 um 71.30 dB. The loop's second-order shaping
 tolerates int1's gain falling from 34 dB well below 30 dB.
@@ -968,3 +972,122 @@ model's bits on the same clocks read the same way), the 1152 scored bits give th
 same phase and 69.81 to 76.92 dB at eight others. The record spans 0.84 of the tone's period,
 so these figures only show that the transistors sit inside the model's spread on it, with no
 excess second harmonic; the 4096-bit spectra at every corner are still to run.
+
+## 9. Long runs and processor time (review findings R20, R21, R24, R27)
+
+### 9.1 Solvers on the long runs
+
+The review found two stops on quiet nodes under KLU that Sparse ran through, so every long run
+was compared on both solvers, and the stops were followed up on the failing decks (failures 78
+and 80). The table gives each run with its result.
+
+| Deck, corner | KLU | Sparse | Other |
+|---|---|---|---|
+@@SOLVERS@@
+
+Neither solver is free of these stops. Each falls at one instant of one trajectory, which the
+same deck reaches again on every rerun and which any small change of the circuit, the
+tolerances or the solver moves past. A hundred Newton iterations a time point do not pass it,
+so the solver finds no solution there at any step. The cause is not found, and R21 stays open.
+The spectrum bench runs the core on Sparse and, when a record stops with 'timestep too small',
+runs it again from the start on KLU; the pdpulse and overload benches run on Sparse. The
+sign-off's benches keep KLU: none of their runs stopped in this work.
+
+### 9.2 The transistor spectra
+
+`make spectrum` ran at commit a2b48c9 (Sparse): the analog core (int1 extracted, every other
+leaf a schematic, no noise) for 4096 clocks of a -6 dBFS tone at 3.75 kHz after reset, beside
+the model on the same record and window at the transistors' tone phase and eight others.
+
+| Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
+|---|---|---|---|---|
+@@SPECTRA@@
+
+@@SPECTRA_TEXT@@
+
+### 9.3 Where the time goes
+
+The table gives each bench's processor time, user and system, in seconds at each corner, the
+sum of its ngspice runs and scripts as `/usr/bin/time` saw `signoff sim` (one ngspice thread a
+run). Before is the project as it stood at commit a2b48c9, after is the commit of the README's
+CI run. The runs shared the machine with the spectra and other development runs (a load of 13
+to 33 on 8 cores), and a run's processor time grows under such load, so the figures are high
+against an idle machine.
+
+| Bench | Before tt | Before slow | Before fast | After tt | After slow | After fast |
+|---|---|---|---|---|---|---|
+@@TIMES@@
+
+@@TIMES_TEXT@@
+
+### 9.4 int1's transfer runs once a corner
+
+The transfer bench ran the transfer deck six times a corner at reltol 1e-5 for the bend row,
+and the model and agreement benches ran it again at reltol 1e-4 for the model's table. The bend
+row now reads the model bench's own runs (history +1), so the deck runs once a corner for the
+bend and the model's SNDR together. The comparison at tt on one commit, over the 42 points of
+both decisions and three states: x1's step moved by -0.4 uV on average (-4.0 to +2.0 uV), and
+the row's figure not at all (0.0574 mV). At slow and fast the bend read 0.0166 and 0.0606 mV
+at reltol 1e-4 (`make spectrum`'s block runs at a2b48c9) against 0.0166 and 0.0589 mV at 1e-5
+(the CI run at b2b9fbf, the same circuit). The transfer bench took 1105 processor-seconds at tt.
+The model's block runs also dropped the linearity deck: with int1's measured transfer in its
+table the model never read the linearity run's drift, so no figure of the model moves. A trial
+with one reset clock in the deck moved its points at slow and was not kept (failure 88).
+
+### 9.5 The sequencer co-simulated
+
+The modulator bench runs the sequencer's RTL under d_cosim (Icarus) in place of its flops and
+inner gates. The netlist's output gates (bomaz_seq_out: rst_q's inverter and the rst, rstb and
+dv buffers) stay transistors on vddd, written by the netlist generator from the same synthesis,
+and 22 fF on clk stands for the flops' clock pins. The powerdown bench keeps the whole
+transistor netlist. The table compares the two forms (`signoff sim`, a2b48c9 before, 30169d8
+after).
+
+| Corner | valid_clocks | density | p_active_uw | Processor time |
+|---|---|---|---|---|
+| tt, transistors | 27 | 0.24423 | 24.617 | 1353 s |
+| tt, RTL | 27 | 0.24375 | 23.689 | 550 s |
+| slow, transistors | 27 | 0.24663 | 12.119 | 1302 s |
+| slow, RTL | 27 | 0.24663 | 11.521 | 553 s |
+| fast, transistors | 27 | 0.24183 | 40.873 | 1246 s |
+| fast, RTL | 27 | 0.24183 | 38.405 | 594 s |
+
+Active power in the RTL form leaves out the sequencer's flops and inner gates. With those cells
+on a supply of their own in the transistor deck, their share was 0.929 uW at tt, and the
+differences above put it at 0.598 uW at slow and 2.468 uW at fast. At slow and fast every bit
+and dv sample matches the transistor run; at tt the bits match through clock 66 and then part,
+with the integrators within 0.13 mV (x1) up to there, which moves the density by 0.0005 FS.
+
+### 9.6 The offset bench
+
+The offset bench's clock starts high (failure 81) and its record is 8 clocks in place of 14,
+with reset held for one clock and the figure read from the steps of the seventh and eighth
+clocks (failure 82). Against the 14-clock deck with the same seeds (`signoff sim` at a2b48c9 and
+3edc5f1, 30 samples a corner), in mV:
+
+| Corner | Before mean / sigma / row | After mean / sigma / row | Largest sample change |
+|---|---|---|---|
+| tt | -1.2741 / 0.0461 / -1.4125 | -1.2744 / 0.0461 / -1.4128 | 0.0046 |
+| slow | -0.9985 / 0.0153 / -1.0442 | -0.9998 / 0.0154 / -1.0460 | 0.0044 |
+| fast | -1.4491 / 0.0923 / -1.7258 | -1.4509 / 0.0918 / -1.7264 | 0.0047 |
+
+Shorter windows of 6 and 7 clocks were tried at tt only: the 7-clock form moved the row by
+0.0042 mV (largest sample 0.0115 mV) and was not kept, since slow and fast were not run.
+
+### 9.7 The cost of a second channel
+
+A development deck of the analog core at slow (the sign-off's header and netlists, int1
+extracted) ran 24 clocks once as it is and once with a second int1, int2, comparator and DAC on
+the same clock generator, bias, references and vcm (R27), on a loaded machine:
+
+| Solver | One channel | Two channels | Ratio |
+|---|---|---|---|
+| KLU | 78.9 s (3.29 s a clock) | 113.2 s (4.72 s a clock) | 1.43 |
+| Sparse | 73.6 s (3.07 s a clock) | 116.7 s (4.86 s a clock) | 1.59 |
+
+A second channel adds 1.4 to 1.8 s a clock at slow, inside the 2.5 to 4.5 s that R27 estimated.
+Each figure is one run.
+
+### 9.8 Power-down pulse and overload
+
+@@LONGRUNS@@
