@@ -10,8 +10,9 @@ Bomaz design review: findings and tests
 ===========
 
 Findings R1 to R8 come from the review of the plan, R9 to R14 from the review of the first cut,
-R15 to R20 from the review of the built specification and of the plan beyond it, and R21 to
-R25 from the review of int1's mend and of the long runs.
+R15 to R20 from the review of the built specification and of the plan beyond it, R21 to
+R25 from the review of int1's mend and of the long runs, and R27 from the review of the second
+channel's plan (R26 and R28 come with the channel, R29 with the inverters' redesign).
 The table below gives each failing case with its severity, the fix (or the reason for none), the
 test or run that covers it, and the result now. Figures are from `.ci/run` on a clean clone at
 commit d1a1ce8 (int1 extracted) unless a cell names another; the README's results table gives
@@ -178,26 +179,30 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
    * - R20
      - CI time is over its aim, and drawing more leaves lengthens it
      - major
-     - Open: the sequencer's RTL through d_cosim in the modulator bench comes with the drawing
-       of the next leaves. The transfer runs of this step lengthen CI further
-     - `.ci/run` time in the README
-     - 3122 s at commit d1a1ce8 (README); the model bench alone ran more than 20 minutes a corner
-
+     - The modulator bench runs the sequencer's RTL under d_cosim, the netlist's output gates
+       as transistors; the powerdown bench keeps the whole transistor netlist; the longest
+       runs first, the configurations side by side
+     - `.ci/run` time in the README; modulator before and after (design notes, section 9.5)
+     - The modulator transient 9.2 to 9.9 processor-minutes a corner against 20.8 to 22.5,
+       the same data-valid clock, bits and density at slow and fast; `.ci/run` on a clean clone at commit b97854f green in
+       1782 s (README): within 30 minutes, with two spectra sharing the machine for its first
+       20 minutes
    * - R21
      - Long runs of the core stop on the ibias pin and on the benches' mirror
      - major
      - The pin lands on the reference diode, the pd switch in the common source of the diode and
-       its mirror; the benches' mirror gate buffered, 50 fF on the pin; the spectrum bench
-       rewrites its record every 256 clocks
-     - Long DC and tone runs of the core at slow (development runs); `make spectrum`
-     - At slow 1038 clocks at 0 and +0.5 FS and 1214 clocks of a tone ran to their end (design
-       notes, failure 69), but a run at -0.5 FS stopped at clock 376 on ibias (failure 70);
-       `make spectrum` was started at commit d861676 and stopped before its end for lack of
-       time; a trial of int2 at slow stopped at clock 28 on ibias and passed with 20 fF on the
-       bias's node ns (failure 75, one trajectory), but with that capacitor in the cell the CI
-       run at commit 8f5735f stopped at clock 33 of the agreement's -0.5 FS run at slow and the
-       slow spectrum at clock 1228, both on ibias (failure 78); the capacitor was removed: open,
-       pending (spectrum_r16)
+       its mirror; the benches' mirror gate buffered, 50 fF on the pin; long runs rewrite their
+       record as they go, run on Sparse and again on KLU where Sparse stops
+     - KLU against Sparse on the failing decks and one deck of each kind; `make spectrum`,
+       `make pdpulse`, `make overload` (design notes, sections 9.1, 9.2 and 9.8)
+     - Neither solver is free of the stops: the failure-78 deck stops under KLU and runs on
+       Sparse, the slow spectrum stopped on ibias under Sparse (clock 379), KLU (721) and the
+       trapezoidal method (1621), the whole macro's operating point at slow fails under Sparse
+       and converges under KLU. Each stop is one instant of one trajectory that a hundred
+       Newton iterations do not pass and any small change moves past (failure 80). `make spectrum` finished at
+       tt and fast (design notes, section 9.2), `make pdpulse` at tt, slow (on KLU after Sparse
+       failed) and fast, `make overload` at every corner; the slow spectrum has not finished.
+       Open, pending (spectrum_r16, longruns_r21)
    * - R22
      - vbp and vbn are kicked at every phase edge
      - major
@@ -215,14 +220,14 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
    * - R24
      - CI's processor time doubled with the transfer runs
      - major
-     - The model's table runs at reltol 1e-4, with the comparison against 1e-5 recorded (design
-       notes, section 8.5)
-     - `.ci/run` time
-     - 3339 s for the landing of commit d861676 (the issue tracker's record); 6161 s and red on
-       a clean clone at commit 491590b, three tt benches past their time limits (design notes,
-       failure 73); with each long bench's limit set from its measured processor time, 7112 s
-       and green at commit 077aa0c (the modulator transient at tt alone is 37.6
-       processor-minutes): open, far over 30 minutes
+     - int1's transfer runs once a corner: the bend row reads the model bench's own runs at
+       reltol 1e-4 (comparison in the design notes, section 9.4), the transfer bench is gone,
+       the model's block runs drop the unused linearity deck; the C2b fault reruns the loop
+       bench (block deck alone) in place of the model bench; the offset bench runs 8 clocks
+     - the processor-time table of the design notes (section 9.3); `.ci/run` time
+     - 347 processor-minutes at least before, 195 after, bench by bench on a loaded machine;
+       `.ci/run` on a clean clone at commit b97854f: 169 processor-minutes, 1782 s,
+       green; the seven faults' reruns 65 s against 411 s
    * - R25
      - At slow the transistors show a second harmonic that the model does not carry
      - critical
@@ -242,6 +247,17 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        transistor spectrum on that commit stopped at clock 1228 (R21); its 1152 bits, read by a
        development script, sit inside the model's spread on the same clocks with H2 -87.3 dBc.
        The 4096-bit spectra are still to run: open, pending (sndr_slow_r25)
+
+   * - R27
+     - A parked channel is not free in ngspice
+     - major
+     - The second channel comes after CI's processor time is cut; its per-clock cost measured
+       first
+     - a development deck of the analog core at slow, one and two channels (design notes,
+       section 9.7)
+     - Two channels cost 1.43 times one under KLU (4.72 against 3.29 s a clock) and 1.59 times
+       under Sparse, 1.4 to 1.8 s a clock more, within the review's 2.5 to 4.5 s; the channel
+       itself is not built (signoff/pending)
 
 2. Changes since the review
 ===========================

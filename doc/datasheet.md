@@ -76,8 +76,8 @@ The table below gives each figure at the three corners, where it comes from and 
 it. "Model" is the behavioural model of section 8 with its parameters from block simulations at
 the same corner. "Extracted" means that the first integrator is simulated from its drawn and
 extracted layout (capacitance only) while every other block is a schematic. Every figure is from
-the sign-off run inside `.ci/run` on a clean clone at commit b2b9fbf (signoff/bomaz.toml, SIGNOFF
-OPEN).
+the sign-off run inside `.ci/run` on a clean clone at commit b97854f (signoff/bomaz.toml, SIGNOFF
+OPEN), unless its row names another run.
 
 | Parameter | Condition | tt | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
@@ -86,14 +86,18 @@ OPEN).
 | Inverter noise, in band (estimate) | int1, both phases | -80.3 dBc | -82.9 dBc | -78.1 dBc | | model, `.noise` |
 | Quantisation noise | ideal inverters | -85.6 dBc | -85.6 dBc | -86.5 dBc | | model |
 | Harmonic distortion | noiseless model, int1's measured transfer | -82.7 dBc | -82.0 dBc | -78.9 dBc | | model |
-| int1's per-clock bend | over the -6 dBFS tone's levels, at the X1 states each decision reaches | 0.0574 mV | 0.0166 mV | 0.0589 mV | project row 0.017 mV (missed, pending) | transfer bench, int1 extracted |
+| int1's per-clock bend | over the -6 dBFS tone's levels, at the X1 states each decision reaches | 0.0574 mV | 0.0166 mV | 0.0606 mV | project row 0.017 mV (missed, pending) | model bench's transfer runs, int1 extracted |
 | vbn's error at each phase's end | p2's end less p1's end, spread about its fit, core converting a -6 dBFS tone | 0.375 mV | 0.621 mV | 0.446 mV | project row 0.010 mV (missed, pending) | biasload bench, int1 extracted |
 | vbp's error at each phase's end | as vbn's | 0.491 mV | 0.566 mV | 0.528 mV | project row 0.031 mV (missed, pending) | biasload bench, int1 extracted |
-| DC density | +0.25 FS, from enable | 0.2442 FS | 0.2466 FS | 0.2418 FS | 0.23 to 0.27 FS | whole macro, extracted |
+| DC density | +0.25 FS, from enable | 0.2438 FS | 0.2466 FS | 0.2418 FS | 0.23 to 0.27 FS | whole macro, extracted, sequencer's RTL |
 | Model against transistors, DC density | +0.25 FS | 0.0005 FS | 0.0005 FS | 0.0005 FS | at most 0.01 FS | model, analog core, extracted |
 | Model against transistors, DC density | -0.5 FS | 0.0005 FS | 0.0005 FS | 0.0000 FS | at most 0.01 FS | model, analog core, extracted |
-| Data valid after enable | pd falls a quarter period after a clk edge | 27 clocks | 27 clocks | 27 clocks | at most 32 clocks | whole macro, extracted |
-| Active power | all supplies, references and ibias, converting | 24.6 uW | 12.1 uW | 40.9 uW | at most 50 uW at tt | whole macro, extracted |
+| Data valid after enable | pd falls a quarter period after a clk edge | 27 clocks | 27 clocks | 27 clocks | at most 32 clocks | whole macro, extracted, sequencer's RTL |
+| Data valid after a 3-clock power-down pulse | pd's second fall to dv | 27 clocks | 27 clocks | 27 clocks | | whole macro, extracted (`make pdpulse`, commits a39f0a4 and b97854f) |
+| DC density after that pulse | +0.25 FS, 128 bits after dv | 0.2442 FS | 0.2466 FS | 0.2418 FS | | whole macro, extracted (`make pdpulse`) |
+| Recovery from overload | -1.2 FS for 64 clocks, then -0.25 FS: every 128-bit density within 0.02 FS | from 8 clocks before the step | from 8 clocks before the step | from 8 clocks before the step | | analog core, extracted (`make overload`, commit a39f0a4) |
+| Active power | all supplies, references and ibias, converting, the sequencer's flops left out | 23.7 uW | 11.5 uW | 38.4 uW | at most 50 uW at tt | whole macro, extracted, sequencer's RTL |
+| Sequencer's flops and inner gates | their share of vddd while converting | 0.93 uW | 0.60 uW | 2.47 uW | | whole macro, transistors (development run, commit a2b48c9) |
 | Power-down vdda current | pd high, clock running, reference running | | | 0.026 uA | at most 1 uA at fast | whole macro |
 | Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.41 mV | 1.04 mV | 1.73 mV | at most 5 mV | int1 extracted |
 | Systematic offset | no mismatch | -1.31 mV | -1.03 mV | -1.49 mV | | int1 extracted |
@@ -175,11 +179,12 @@ integrators, int1's measured per-clock transfer, the comparator threshold from v
 trip point, kT/C of Cs1 and C2b at the corner's temperature, and the inverters' noise. All of
 these come from block simulations that the model bench runs at the same corner.
 
-int1's per-clock transfer replaces an exact charge Cs1 (u - y Vref) a clock. The transfer bench
+int1's per-clock transfer replaces an exact charge Cs1 (u - y Vref) a clock. The model bench
 runs int1 with its real sampling switch, DAC, clock generator and bias for one test clock at a
-time, from X1 = -0.16, 0 and +0.16 V, at seven input levels from -0.35 to +0.35 V and at each
-decision, and the model takes for each point the input that moves its own integrator from the
-measured state to the measured end of the clock. The table therefore holds int1's incomplete
+time, from X1 = -0.16, 0 and +0.16 V, at seven input levels from -0.35 to +0.35 V, at each
+decision and after a clock of either decision, and the model takes for each point the input that
+moves its own integrator from the measured state to the measured end of the clock. The same runs
+give int1's bend row. The table therefore holds int1's incomplete
 settling in p2, its residual offset and its drift, and the model's distortion holds its bend.
 
 The inverter noise is an estimate, because ngspice has no periodic noise analysis and its devices
@@ -199,22 +204,21 @@ runs the same clocks from the same reset at the same corner.
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
 core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
 model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. It ran at commit cf989e5,
-where the slow run stopped at clock 2257 of 4110 on the benches' reference node, and again at
-commit d861676, where all three corners were stopped near clock 1170 for lack of time (about
-3.5 s a clock on one core), and at commit 8f5735f, where tt and fast were stopped at 243 bits
-for the CI run's cores and slow stopped at clock 1228 on the ibias pin. No corner has finished,
-and the comparison is still open (design notes, sections 6.6 and 8.7).
+band to bin 16), at the transistors' tone phase and at eight others. The table gives the run at
+commit a2b48c9.
 
-At slow the model and the transistors disagreed. The design review's run of the analog core at
-commit fdc7c4c gave 70.14 dB with H2 -70.4 dBc at -10 dBFS, against the model's 78.54 dB on the
-same record, so the slow SNDR row rests on a model that the last finished transistor spectrum
-contradicts. int2's C2a on x1 moved int1's charge in the loop, where the transfer bench loads
-x1 with a grounded capacitor; int2's three capacitors are now at half their area, which takes
-the even part of int1's charge at 0.5 FS from -0.124 to 0.000 mV at slow. The slow spectrum of
-the mended core (commit 8f5735f) stopped at clock 1228 on the ibias pin; on its 1152 bits the
-transistors read 75.49 dB with H2 -87.3 dBc against the model's 69.81 to 76.92 dB on the same
-clocks (a development reading over 0.84 of the tone's period, design notes, section 8.7).
+| Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
+|---|---|---|---|---|
+| tt | 79.71 dB | -81.7 / -90.8 dBc | 80.72 dB | 77.74 to 83.39 dB |
+| slow | not finished | | | |
+| fast | 73.81 dB | -77.1 / -81.6 dBc | 77.33 dB | 76.55 to 79.81 dB |
+
+At tt the transistors lie inside the model's spread. At fast they fall 2.7 dB below it, with
+more second and third harmonic than the model carries, so the fast SNDR row holds on the model
+with less margin than it shows. At slow the record stopped on the ibias pin under both solvers
+(design notes, sections 9.1 and 9.2). The slow row rests on the model and on the design review's
+held-out spectrum of the mended core (81.36 dB, H2 -83.8 dBc, inside the model's 78.51 to
+83.76 dB); the project's own slow spectrum is still open.
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

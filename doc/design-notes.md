@@ -555,7 +555,6 @@ extracted cell. The model (the next step of work) must carry it.
     shell session shares one scheduling group, and the group's share was split among the three
     spectra and the development runs started beside them. Fix: the spectra's group took a nice
     value of -5 through /proc/PID/autogroup.
-
 88. **One reset clock in the transfer deck moved its points at slow.** To cut the model's
     transfer runs by a fifth, a trial deck released reset after one clock in place of two. At tt
     and fast x1's step moved by at most 5 and 7 uV, but at slow X1 before the test clock moved
@@ -979,11 +978,19 @@ excess second harmonic; the 4096-bit spectra at every corner are still to run.
 
 The review found two stops on quiet nodes under KLU that Sparse ran through, so every long run
 was compared on both solvers, and the stops were followed up on the failing decks (failures 78
-and 80). The table gives each run with its result.
+and 80). The table gives each run with its result and its processor time (the decks of failure 78
+and of the agreement at a2b48c9, the pd pulse and overload at a39f0a4).
 
 | Deck, corner | KLU | Sparse | Other |
 |---|---|---|---|
-@@SOLVERS@@
+| Failure 78's deck: the agreement transient at -0.5 FS, slow, with the bias cell of commit 8f5735f | stops at 6.45121 us (clock 33, ibias), the same instant on every rerun and with itl4 = 100; 94 s | runs to its end, -0.50144 FS; 439 s | KLU with the pin's cap_cmim as an ideal 0.1 pF, with it 0.5 % larger, or with a stop and resume at 6.40 us: each runs past the instant |
+| `make spectrum` at slow, a2b48c9 | stops at 140.83 us (clock 721, ibias) | stops at 74.12 us (clock 379, ibias) | trapezoidal method on Sparse: stops at 316.70 us (clock 1621, ibias) |
+| `make spectrum` at tt and fast, a2b48c9 | | both run to their end (4110 clocks) | |
+| The whole macro at fast, pd raised for three clocks mid-record | runs to its end; 2610 s | runs to its end, the same 135 bits; 2852 s | |
+| The same at slow | the operating point converges; runs to its end (`make pdpulse` at b97854f, the second attempt); 2063 s | the operating point fails (NaN on every node, ibias), on every rerun and with a nodeset on ibias | |
+| The same at tt | | runs to its end; 2273 s | |
+| The analog core overloaded at -1.2 FS, then -0.25 FS, tt, slow and fast | | runs to its end; 1183 to 1318 s | |
+| The agreement transient at +0.25 FS, tt | 0.24423 FS; 401 s | 0.24423 FS, the same 129 bits; 432 s | |
 
 Neither solver is free of these stops. Each falls at one instant of one trajectory, which the
 same deck reaches again on every rerun and which any small change of the circuit, the
@@ -1001,24 +1008,55 @@ the model on the same record and window at the transistors' tone phase and eight
 
 | Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
 |---|---|---|---|---|
-@@SPECTRA@@
+| tt | 79.71 dB | -81.7 / -90.8 dBc | 80.72 dB (H2 -86.3 dBc) | 77.74 to 83.39 dB |
+| slow | stopped at clock 379 ('timestep too small', ibias) | | | |
+| fast | 73.81 dB | -77.1 / -81.6 dBc | 77.33 dB (H2 -79.6 dBc) | 76.55 to 79.81 dB |
 
-@@SPECTRA_TEXT@@
+At tt the transistors lie inside the model's spread, 1 dB below it at the same phase. At fast
+they fall 2.7 dB below the lowest of the model's nine phases and 3.5 dB below the same phase,
+with H2 2.5 dB and H3 7.8 dB above the model's; the row's 68 dB still holds by 5.8 dB on this
+noise-free short record. The review's held-out fast record (a higher level) lay inside the
+model's spread, so the shortfall may depend on the level; the model takes int1's static curve
+and measured transfer at fast, where int1's inputs work in triode and its gain is 38.5 dB (R29).
+It stands in signoff/pending. The slow record stopped three times on ibias (section 9.1, failure
+80), so slow has no finished spectrum. The tt and fast records ran from 14:42 to about 18:00 on
+a shared machine, one core each.
 
 ### 9.3 Where the time goes
 
 The table gives each bench's processor time, user and system, in seconds at each corner, the
 sum of its ngspice runs and scripts as `/usr/bin/time` saw `signoff sim` (one ngspice thread a
-run). Before is the project as it stood at commit a2b48c9, after is the commit of the README's
-CI run. The runs shared the machine with the spectra and other development runs (a load of 13
+run). Before is each bench as it stood at commit a2b48c9; after is each bench as it stands now,
+measured on the commit where its deck or script last changed (the modulator at 30169d8, the
+offset bench at 3edc5f1, the model and agreement benches at 4e1260f with the linearity deck
+dropped, the rest at a2b48c9 or 4e1260f). The runs shared the machine with the spectra and other development runs (a load of 13
 to 33 on 8 cores), and a run's processor time grows under such load, so the figures are high
 against an idle machine.
 
 | Bench | Before tt | Before slow | Before fast | After tt | After slow | After fast |
 |---|---|---|---|---|---|---|
-@@TIMES@@
+| modulator | 1353 | 1302 | 1246 | 551 | 553 | 594 |
+| biasload | 419 | 444 | 364 | 419 | 444 | 364 |
+| agreement | 1174 | 1148 | 1141 | 995 | 1033 | 1011 |
+| model | 1295 | 1224 | 1125 | 1093 | 959 | 932 |
+| transfer | 1105 | not run | not run | - | - | - |
+| offset, 30 samples | 939 | 956 | 1056 | 524 | 649 | 556 |
+| powerdown | 55 | 56 | 68 | 55 | 56 | 68 |
+| linearity | 100 | 96 | 95 | 100 | 96 | 95 |
+| loop | - | - | - | 25 | 29 | 23 |
+| gain | 25 | 28 | 26 | 25 | 28 | 26 |
+| pm | 11 | 13 | 11 | 11 | 13 | 11 |
+| seq and seq_flow, once | 85 | | | 85 | | |
+| faults' reruns | 3799 | | | 232 | | |
+| int1.toml | 50 | | | 50 | | |
 
-@@TIMES_TEXT@@
+The faults' reruns are the rows that each fault reruns, at the bench's own figures above: before,
+the C2b fault reran the model bench at every corner (3644 s); now it reruns the loop bench (77 s).
+In all, the sign-off took at least 20 809 processor-seconds (347 processor-minutes) before, with
+the transfer bench at slow and fast not run here, and 11 705 s (195 processor-minutes) after.
+The longest single ngspice run is now the modulator transient, 9.9 processor-minutes at fast;
+before it was the same transient at 22.5. The README gives the clean-clone CI run's own total,
+taken the same way around `.ci/run`.
 
 ### 9.4 int1's transfer runs once a corner
 
@@ -1090,4 +1128,25 @@ Each figure is one run.
 
 ### 9.8 Power-down pulse and overload
 
-@@LONGRUNS@@
+Two make targets outside CI keep the cases that stopped before and that a user asks of an ADC
+(longruns/bomaz_longruns.toml, one ngspice thread a run, int1 extracted). `make pdpulse` runs the
+whole macro (the transistor sequencer) from enable at +0.25 FS, raises pd for three clocks after
+128 valid bits and enables it again; it prints the clocks from pd's fall to dv, that dv fell
+with pd, and the density of the 128 bits after dv's second rise. `make overload` holds the
+analog core at -1.2 FS for 64 clocks and then at -0.25 FS, and prints the clocks from the step
+until every 128-bit sinc2 window from then on lies within 0.02 FS of the settled density. Both
+rewrite their record as they go and run on Sparse, then on KLU where Sparse stops.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Data-valid after the pulse (pd's fall to dv) | 27 clocks | 27 clocks | 27 clocks |
+| dv's fall after pd's rise | 0.73 ns | 1.08 ns | 0.54 ns |
+| Density of the 128 bits after it | 0.24423 FS | 0.24663 FS | 0.24183 FS |
+| Overload recovery: first clock from which every window lies within 0.02 FS | 8 clocks before the step | 8 clocks before the step | 8 clocks before the step |
+| Settled density after the overload | -0.25232 FS | -0.25219 FS | -0.25217 FS |
+
+The pulse runs at tt and fast are from commit a39f0a4 on Sparse, the slow run from commit
+b97854f (Sparse failed at the operating point, KLU ran to the end); the overload runs from a39f0a4 (fast at c257dd6, comments only
+changed). The overload's windows are within 0.02 FS even while they still hold the last eight
+overload bits; after the step the bits stayed at 0 for 11 clocks at tt, and no integrator ran
+away.
