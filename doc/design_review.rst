@@ -184,9 +184,8 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        runs first, the configurations side by side
      - `.ci/run` time in the README; modulator before and after (design notes, section 9.5)
      - The modulator transient 9.2 to 9.9 processor-minutes a corner against 20.8 to 22.5,
-       the same data-valid clock, bits and density at slow and fast; `.ci/run` on a clean clone at commit b97854f green in
-       1782 s (README): within 30 minutes, with two spectra sharing the machine for its first
-       20 minutes
+       the same data-valid clock, bits and density at slow and fast; `.ci/run` on a clean
+       clone at commit 424dafe green in 1329 s on an otherwise idle machine (README)
    * - R21
      - Long runs of the core stop on the ibias pin and on the benches' mirror
      - major
@@ -226,8 +225,8 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        bench (block deck alone) in place of the model bench; the offset bench runs 8 clocks
      - the processor-time table of the design notes (section 9.3); `.ci/run` time
      - 347 processor-minutes at least before, 195 after, bench by bench on a loaded machine;
-       `.ci/run` on a clean clone at commit b97854f: 169 processor-minutes, 1782 s,
-       green; the seven faults' reruns 65 s against 411 s
+       `.ci/run` on a clean clone at commit 424dafe: 165 processor-minutes, 1329 s,
+       green; the seven faults' reruns 67 s against 411 s
    * - R25
      - At slow the transistors show a second harmonic that the model does not carry
      - critical

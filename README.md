@@ -184,11 +184,13 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
-`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
-clean clone at commit b97854f, it was green in 1782 s and took 10 148 processor-seconds (169
-processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`). For its first 20 minutes
-two transistor spectra and a power-down pulse run shared the machine. signoff/bomaz.toml's rows
-took 1695 s and its seven faults 65 s; signoff/int1.toml ran beside it in under a minute. The
+`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores, otherwise
+idle), from a clean clone at commit 424dafe, it was green in 1329 s and took 9883
+processor-seconds (165 processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`).
+signoff/bomaz.toml's rows took 1243 s and its seven faults 67 s; signoff/int1.toml ran beside it
+in under a minute. The run at commit b97854f, whose figures section 3 gives, was green in 1782 s
+and 169 processor-minutes with two transistor spectra sharing the machine for its first 20
+minutes; the commits between them change documents and comments only. The
 longest single ngspice run is the whole-macro transient at fast, 9.9 processor-minutes on a
 loaded machine. The design notes (section 9.3) give every bench's processor time at each corner
 before and after the cuts of review findings R20 and R24: 347 processor-minutes at least before,
