@@ -26,8 +26,8 @@ CLOCKS    = RESET + RELEASE + OVER + AFTER + 2
 def main():
     run_dir, header, netlist, vddd = spice.bench_environment("DIR", "HEADER", "NETLIST", "VDDD")
     try:
-        record = spice.run_recorded(DECK, header, netlist, run_dir, "overload", "v(clk) v(dv) v(bs)", TCLK_S,
-                                    CLOCKS, CHUNK)
+        record = spice.run_recorded(DECK, header, netlist, run_dir, "overload",
+                                    "v(clk) v(dv) v(bs)", TCLK_S, CLOCKS, CHUNK)
         rec = read_wrdata(record, COLUMNS)
         valid, bits = valid_clocks_and_bits(rec, float(vddd), from_enable=False)
         # clk's first rising edge is at t = 0, and y[0] is read at edge RESET + 1

@@ -24,7 +24,6 @@ RELEASE  = 8                             # clocks from reset's release to the dv
 PHASES   = 8
 COLUMNS  = ["clk", "dv", "bs"]
 CHUNK    = 256                           # clocks between rewrites of the record
-SOLVERS  = spice.LONG_RUN_SOLVERS
 TEXT     = open(DECK).read()
 RESET    = int(re.search(r"^\.param rstc\s*=\s*(\d+)", TEXT, re.M).group(1))
 TCLK_S   = float(re.search(r"^\.param tclk\s*=\s*([\d.]+)n", TEXT, re.M).group(1)) * 1e-9
@@ -37,16 +36,6 @@ def tone(n, phase):
     return np.where(k < 0, 0.0, AMP_V * np.sin(2 * np.pi * TONE_BIN * k / RECORD + phase))
 
 
-def reached(record, vddd):
-    """How many bits after the dv marker a stopped run's record holds."""
-    try:
-        _, bits = valid_clocks_and_bits(read_wrdata(record, COLUMNS), float(vddd),
-                                        from_enable=False)
-    except (RecordError, OSError, ValueError):
-        return "no bits in the record"
-    return f"{bits.size} bits after the dv marker in {record}"
-
-
 def harmonics_dbc(result, orders=(2, 3)):
     out = {}
     for h in orders:
@@ -55,44 +44,22 @@ def harmonics_dbc(result, orders=(2, 3)):
     return out
 
 
-def core_deck(header, netlist, solver):
-    """The analog core's deck with a sine in place of the DC input and the record cut to bs,
-    rewritten every CHUNK clocks so that a run that stops still leaves its bits."""
-    tdv = "{(rstc + 8)*tclk + 1n}"
-    clocks = RESET + RELEASE + RECORD + 2
-    return spice.corner_deck(DECK, header, netlist, replace={
-        ".param nclk": f".param nclk  = {{rstc + {RELEASE} + {RECORD} + 2}}",
-        "Vin ": f"Vin   vin_s   0       SIN({{vcmv}} {AMP_V} {{{TONE_BIN}/({RECORD}*tclk)}} "
-                f"{tdv} 0 0)",
-        "save ": "save v(clk) v(dv) v(bs)",
-        "run": spice.chunked_control("v(clk) v(dv) v(bs)", "spectrum.dat", TCLK_S, clocks, CHUNK),
-        "wrdata ": ""}, options=solver)
-
-
 def main():
     run_dir, header, netlist, temp, vddd = spice.bench_environment(
         "DIR", "HEADER", "NETLIST", "TEMP", "VDDD")
-    folders = [os.path.join(run_dir, f"core{k}") for k in range(len(SOLVERS))]
 
-    # the core on the first solver beside the model's block runs
-    running = spice.start(core_deck(header, netlist, SOLVERS[0]), folders[0], "spectrum")
+    # the model's block runs, then the analog core with a sine in place of its DC input
+    tdv = "{(rstc + 8)*tclk + 1n}"
     try:
         p = blocks.parameters(run_dir, spice.run_all(blocks.block_jobs(run_dir, header, netlist)),
                               float(temp))
-        for k, solver in enumerate(SOLVERS):
-            if k:
-                running = spice.start(core_deck(header, netlist, solver), folders[k], "spectrum")
-            record = os.path.join(folders[k], "spectrum.dat")
-            try:
-                spice.finish(*running)
-                break
-            except spice.SpiceError as err:
-                stop = f"{err}; {reached(record, vddd)}"
-                if "timestep too small" not in str(err) or k + 1 == len(SOLVERS):
-                    raise spice.SpiceError(stop) from err
-                print(f"note: {stop}; run again on '{SOLVERS[k + 1]}'")
-        print(f"attempts = {k + 1}")
-
+        record = spice.run_recorded(DECK, header, netlist, run_dir, "spectrum",
+                                    "v(clk) v(dv) v(bs)", TCLK_S, RESET + RELEASE + RECORD + 2,
+                                    CHUNK, replace={
+            ".param nclk": f".param nclk  = {{rstc + {RELEASE} + {RECORD} + 2}}",
+            "Vin ": f"Vin   vin_s   0       SIN({{vcmv}} {AMP_V} {{{TONE_BIN}/({RECORD}*tclk)}} "
+                    f"{tdv} 0 0)",
+            "save ": "save v(clk) v(dv) v(bs)"})
         rec = read_wrdata(record, COLUMNS)
         _, bits = valid_clocks_and_bits(rec, float(vddd), from_enable=False)
         if bits.size < RECORD:
@@ -106,8 +73,6 @@ def main():
             run = model.simulate(p, tone(RELEASE + RECORD, phase))
             spread.append(sndr(run.bits[RELEASE:], short=True))
     except (spice.SpiceError, ModelError, RecordError, OSError, ValueError) as err:
-        if running[0].poll() is None:
-            running[0].kill()
         print(f"ERROR: spectrum bench: {err}", file=sys.stderr)
         return 1
 

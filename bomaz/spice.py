@@ -7,6 +7,8 @@ import resource
 import subprocess
 import sys
 
+from .record import reach
+
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+(\.\./cells/\S+)\s*$", re.IGNORECASE)
@@ -168,20 +170,20 @@ def run_all(jobs):
 LONG_RUN_SOLVERS = (".option sparse", ".option klu")
 
 
-def run_recorded(deck, header, netlist, run_dir, name, vectors, tclk, clocks, chunk):
+def run_recorded(deck, header, netlist, run_dir, name, vectors, tclk, clocks, chunk,
+                 replace=None):
     """Run a long deck whose record (name.dat) is rewritten every chunk clocks, once a solver
     in turn until one runs to the end, and print the runs' processor time and the attempts;
-    returns the record's path. A run that stops on every solver raises a SpiceError that says
-    where each record ends."""
-    from .record import reach
+    returns the record's path. replace adds to the deck's lines that corner_deck replaces. A
+    run that stops on every solver raises a SpiceError that says where each record ends."""
     stops = []
     try:
         for k, solver in enumerate(LONG_RUN_SOLVERS):
             folder = os.path.join(run_dir, f"attempt{k + 1}")
             record = os.path.join(folder, f"{name}.dat")
-            text = corner_deck(deck, header, netlist, options=solver, replace={
-                "run": chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk),
-                "wrdata ": ""})
+            text = corner_deck(deck, header, netlist, options=solver, replace=dict(
+                replace or {}, run=chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk),
+                **{"wrdata ": ""}))
             try:
                 run_all([(text, folder, name, [])])
                 print(f"attempts = {k + 1}")

@@ -996,8 +996,8 @@ Neither solver is free of these stops. Each falls at one instant of one trajecto
 same deck reaches again on every rerun and which any small change of the circuit, the
 tolerances or the solver moves past. A hundred Newton iterations a time point do not pass it,
 so the solver finds no solution there at any step. The cause is not found, and R21 stays open.
-The spectrum bench runs the core on Sparse and, when a record stops with 'timestep too small',
-runs it again from the start on KLU; the pdpulse and overload benches run on Sparse. The
+The spectrum, pdpulse and overload benches run the core on Sparse and, when a record stops with
+'timestep too small', run it again from the start on KLU (spice.run_recorded). The
 sign-off's benches keep KLU: none of their runs stopped in this work.
 
 ### 9.2 The transistor spectra
