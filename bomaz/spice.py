@@ -13,6 +13,9 @@ KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+(\.\./cells/\S+)\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SOURCE = re.compile(r"^(\s*[VI]\S*\s+\S+\s+\S+\s+)(PULSE|SIN|PWL)\s*\((.*)\)\s*$", re.IGNORECASE)
+TRAN = re.compile(r"^(\s*\.tran\s+)(.*)$", re.IGNORECASE)
+TIME_ARGUMENT = {"pulse": 2, "sin": 3}
 
 
 class SpiceError(RuntimeError):
@@ -118,31 +121,97 @@ def finish(proc, log, wanted=()):
     return figures
 
 
-def chunked_control(vectors, record, tclk, clocks, chunk):
+def chunked_control(vectors, record, tclk, clocks, chunk, offset=0.0):
     """Control lines that run a transient of `clocks` clocks in pieces of `chunk` clocks and
     rewrite the whole record after each, so a run that stops leaves every clock it reached.
 
-    The record goes through a temporary file and a rename, so it is never read half written.
+    Each piece ends a quarter clock before a rising edge and leaves a checkpoint beside the
+    record: every node's voltage (record.ic, ngspice's wrnodev) and its exact time (record.t).
+    offset is the time at which a resumed run starts; pieces that end before it are left out.
+    Files go through a temporary name and a rename, so they are never read half written.
     After a piece that ends early (an aborted step) the run quits: a `resume` would restart the
     transient from time zero. reached is cleared before each check, because a piece that
     aborts at its operating point leaves no time vector and a failed `let` keeps the old value.
     """
-    lines = []
-    ends = list(range(chunk, clocks, chunk)) + [clocks]
+    lines = ["set numdgt=17"]
+    ends = [(e - 0.25) * tclk - offset for e in range(chunk, clocks, chunk)]
+    ends = [e for e in ends if e > 0] + [None]
     for k, end in enumerate(ends):
-        if end < clocks:
-            lines.append(f"stop when time > {end * tclk:.9e}")
+        if end is not None:
+            lines.append(f"stop when time > {end:.9e}")
         lines.append("run" if k == 0 else "resume")
         lines.append(f"wrdata {record}.part {vectors}")
         lines.append(f"shell mv {record}.part {record}")
-        if end < clocks:
+        if end is not None:
             lines.append("let reached = 0")
             lines.append("let reached = time[length(time) - 1]")
-            lines.append(f"if reached < {end * tclk:.9e}")
+            lines.append(f"if reached < {end:.9e}")
             lines.append("  quit")
             lines.append("end")
+            lines.append(f"wrnodev {record}.ic.part")
+            lines.append(f"print reached > {record}.t.part")
+            lines.append(f"shell mv {record}.ic.part {record}.ic")
+            lines.append(f"shell mv {record}.t.part {record}.t")
             lines.append("delete all")
     return "\n".join(lines)
+
+
+def arguments(text):
+    """A source's arguments, split at blanks outside braces."""
+    out, depth, word = [], 0, ""
+    for ch in text:
+        depth += (ch == "{") - (ch == "}")
+        if ch.isspace() and depth == 0:
+            if word:
+                out.append(word)
+            word = ""
+        else:
+            word += ch
+    return out + ([word] if word else [])
+
+
+def earlier(value, t0):
+    """An argument as an expression t0 seconds earlier."""
+    return f"{{({value.strip('{}')}) - {t0!r}}}"
+
+
+def shifted(text, t0):
+    """A deck's text with every PULSE, SIN and PWL source, and the transient's end, moved t0
+    seconds earlier, so that a run from time zero continues one that reached t0. ngspice takes
+    negative delays and PWL times, so waveforms already under way start at their phase."""
+    out = []
+    for line in text.splitlines():
+        m = SOURCE.match(line)
+        if m:
+            kind, args = m.group(2).lower(), arguments(m.group(3))
+            times = range(0, len(args), 2) if kind == "pwl" else [TIME_ARGUMENT[kind]]
+            if max(times) >= len(args):
+                raise SpiceError(f"no delay given in '{line.strip()}': it cannot be resumed")
+            args = [earlier(a, t0) if i in times else a for i, a in enumerate(args)]
+            line = f"{m.group(1)}{m.group(2)}({' '.join(args)})"
+        m = TRAN.match(line)
+        if m:
+            args = arguments(m.group(2))
+            args[1] = earlier(args[1], t0)
+            line = f"{m.group(1)}{' '.join(args)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def resumed(text, t0, state):
+    """A deck that starts from a checkpoint: its sources moved t0 earlier and every node that
+    no top-level voltage source drives held at its recorded voltage for the operating point."""
+    driven = set(re.findall(r"^V\S*\s+(\S+)\s+0\s", text, re.M | re.I))
+    held = []
+    for line in open(state):
+        m = re.match(r"^\.ic v\((\S+)\) = (\S+)$", line.strip())
+        if m and m.group(1) not in driven:
+            held.append(line.strip())
+    if not held:
+        raise SpiceError(f"{state}: no node voltages")
+    body = shifted(text, t0).splitlines()
+    at = next(i for i, x in enumerate(body) if x.strip().lower() == ".control")
+    return "\n".join(body[:at] + held + body[at:]) + "\n"
 
 
 def run_all(jobs):
@@ -165,34 +234,70 @@ def run_all(jobs):
     return results
 
 
-# Long runs on Sparse first, then KLU: each solver now and then stops with 'timestep too small'
-# at one instant of one trajectory (or at the operating point) that the other passes.
-LONG_RUN_SOLVERS = (".option sparse", ".option klu")
+# Long runs on KLU first. Either solver now and then stops a long run with 'timestep too small'
+# (design notes, failure 89), so a run that stops resumes from its last checkpoint on the other
+# solver, which takes it past the instant.
+LONG_RUN_SOLVERS = (".option klu", ".option sparse")
+LONG_RUN_ATTEMPTS = 8
+
+
+def stitched(segments, path):
+    """One record from the segments of a resumed run: (record, start time) pairs in order, each
+    segment's times moved by its start and kept up to the next segment's start."""
+    rows = []
+    for k, (record, t0) in enumerate(segments):
+        if not os.path.exists(record):
+            continue
+        upto = segments[k + 1][1] if k + 1 < len(segments) else float("inf")
+        for line in open(record):
+            words = line.split()
+            if not words:
+                continue
+            t = float(words[0]) + t0
+            if (rows and t <= rows[-1][0]) or t > upto:
+                continue
+            rows.append((t, words))
+    with open(path, "w") as f:
+        for t, words in rows:
+            f.write(" ".join(f"{t:.15e}" if i % 2 == 0 else w for i, w in enumerate(words)))
+            f.write("\n")
+    return path
 
 
 def run_recorded(deck, header, netlist, run_dir, name, vectors, tclk, clocks, chunk,
                  replace=None):
-    """Run a long deck whose record (name.dat) is rewritten every chunk clocks, once a solver
-    in turn until one runs to the end, and print the runs' processor time and the attempts;
-    returns the record's path. replace adds to the deck's lines that corner_deck replaces. A
-    run that stops on every solver raises a SpiceError that says where each record ends."""
-    stops = []
+    """Run a long deck whose record (name.dat) is rewritten every chunk clocks; a run that stops
+    resumes from its last checkpoint on the other solver, up to LONG_RUN_ATTEMPTS runs in all.
+    Prints the runs' processor time, the attempts and where each resumed; returns the whole
+    record's path. replace adds to the deck's lines that corner_deck replaces."""
+    stops, segments, checkpoint = [], [], (None, 0.0)
     try:
-        for k, solver in enumerate(LONG_RUN_SOLVERS):
+        for k in range(LONG_RUN_ATTEMPTS):
+            solver = LONG_RUN_SOLVERS[k % len(LONG_RUN_SOLVERS)]
             folder = os.path.join(run_dir, f"attempt{k + 1}")
             record = os.path.join(folder, f"{name}.dat")
+            state, t0 = checkpoint
             text = corner_deck(deck, header, netlist, options=solver, replace=dict(
-                replace or {}, run=chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk),
-                **{"wrdata ": ""}))
+                replace or {}, run=chunked_control(vectors, f"{name}.dat", tclk, clocks, chunk,
+                                                   t0), **{"wrdata ": ""}))
+            if state:
+                text = resumed(text, t0, state)
+                print(f"note: attempt {k + 1} resumes at {t0 * 1e6:.6f} us on '{solver}'")
+            segments.append((record, t0))
             try:
                 run_all([(text, folder, name, [])])
                 print(f"attempts = {k + 1}")
-                return record
+                return stitched(segments, os.path.join(run_dir, f"{name}.dat"))
             except SpiceError as err:
-                stops.append(f"{err}; {reach(record, tclk, clocks)}")
+                stops.append(f"{err}; {reach(record, tclk, clocks)} from {t0 * 1e6:.6f} us")
                 if "timestep too small" not in str(err):
                     break
                 print(f"note: '{solver}' stopped: {stops[-1]}")
+                if os.path.exists(f"{record}.ic") and os.path.exists(f"{record}.t"):
+                    words = open(f"{record}.t").read().split()
+                    checkpoint = (os.path.join(run_dir, f"checkpoint{k + 1}.ic"),
+                                  t0 + float(words[-1]))
+                    os.replace(f"{record}.ic", checkpoint[0])
         raise SpiceError(" / ".join(stops))
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
