@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------------------------
+# fir_design.py        Decimation FIR: design, quantisation, generated code
+# ----------------------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+from scipy.optimize import linprog
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from bomaz.decimate import (CIC_DECIMATION, CIC_ORDER, CLOCK_HZ, FIR_DECIMATION,  # noqa: E402
+                            PASSBAND_HZ, STOPBAND_HZ, cic_gain, fir_gain)
+
+RTL       = os.path.join(ROOT, "rtl", "bomaz_dec.sv")
+REFERENCE = os.path.join(ROOT, "bomaz", "decimate.py")
+COMMAND   = "python3 flow/dec/fir_design.py"
+
+TAPS      = 18
+GAIN_LOG2 = 16                           # quantised taps sum to exactly 2^16
+GRID      = 300                          # points a band
+STOP_WEIGHT = 300.0                      # stopband error against passband error
+
+FIR_HZ = CLOCK_HZ / CIC_DECIMATION
+
+
+# ----------------------------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------------------------
+def cosine_basis(f):
+    """Amplitude of a symmetric TAPS-tap filter at f, one column a free tap."""
+    centre = (TAPS - 1) / 2
+    columns = [2 * np.cos(2 * np.pi * f * (k - centre) / FIR_HZ) for k in range(TAPS // 2)]
+    if TAPS % 2:
+        columns.append(np.ones_like(f))
+    return np.array(columns).T
+
+
+def design():
+    """Minimax taps (sum 1): the sinc4's droop inverted over the passband, zero in the stopband."""
+    passband = np.linspace(0.0, PASSBAND_HZ, GRID)
+    stopband = np.linspace(STOPBAND_HZ, FIR_HZ / 2, GRID)
+    f = np.concatenate([passband, stopband])
+    target = np.concatenate([1 / cic_gain(passband), np.zeros(GRID)])
+    weight = np.concatenate([np.ones(GRID), STOP_WEIGHT * np.ones(GRID)])
+
+    # variables: the free taps, then the largest weighted error
+    basis = cosine_basis(f)
+    free = basis.shape[1]
+    bound = -np.ones((f.size, 1))
+    a_ub = np.vstack([np.hstack([weight[:, None] * basis, bound]),
+                      np.hstack([-weight[:, None] * basis, bound])])
+    b_ub = np.concatenate([weight * target, -weight * target])
+    a_eq = np.hstack([cosine_basis(np.zeros(1)), [[0.0]]])
+    cost = np.r_[np.zeros(free), 1.0]
+    result = linprog(cost, A_ub=a_ub, b_ub=b_ub, A_eq=a_eq, b_eq=[1.0],
+                     bounds=[(None, None)] * (free + 1), method="highs")
+    if not result.success:
+        raise RuntimeError(f"FIR design failed: {result.message}")
+    half = result.x[:TAPS // 2]
+    middle = result.x[TAPS // 2:free]
+    return np.concatenate([half, middle, half[::-1]])
+
+
+def quantise(taps):
+    """Rounded to integers that sum to 2^GAIN_LOG2, the rest put on the centre tap(s)."""
+    q = np.round(taps * 2 ** GAIN_LOG2).astype(np.int64)
+    rest = 2 ** GAIN_LOG2 - int(q.sum())
+    if TAPS % 2:
+        q[TAPS // 2] += rest
+    else:
+        q[TAPS // 2 - 1] += rest // 2
+        q[TAPS // 2] += rest // 2
+    assert q.sum() == 2 ** GAIN_LOG2 and np.array_equal(q, q[::-1])
+    return [int(v) for v in q]
+
+
+def signed_bits(values):
+    """Width of the two's-complement word that holds every value."""
+    return max(int(v).bit_length() if v >= 0 else int(-v - 1).bit_length() for v in values) + 1
+
+
+# ----------------------------------------------------------------------------------------------
+# Generated code
+# ----------------------------------------------------------------------------------------------
+def reference_block(coefficients):
+    lines = [f"TAPS             = {TAPS}",
+             f"GAIN_LOG2        = {GAIN_LOG2}                     # taps sum to 2^16",
+             f"COEFFICIENT_BITS = {signed_bits(coefficients)}",
+             "COEFFICIENTS     = ("]
+    for k in range(0, TAPS, 6):
+        lines.append("    " + " ".join(f"{c:6d}," for c in coefficients[k:k + 6]))
+    lines.append(")")
+    return lines
+
+
+def rtl_block(coefficients):
+    width = signed_bits(coefficients)
+    lines = [f"  localparam int TAPS      = {TAPS};",
+             f"  localparam int GAIN_LOG2 = {GAIN_LOG2};  // taps sum to 2^{GAIN_LOG2}",
+             f"  localparam int COEF_BITS = {width};",
+             "",
+             f"  function automatic logic signed [COEF_BITS-1:0] coefficient(input logic [4:0] tap);",
+             "    case (tap)"]
+    for k, c in enumerate(coefficients):
+        key = f"5'd{k}:"
+        lines.append(f"      {key:<9}coefficient = {'-' if c < 0 else ' '}{width}'sd{abs(c)};")
+    lines += ["      default: coefficient = '0;",
+              "    endcase",
+              "  endfunction"]
+    return lines
+
+
+def splice(path, block, comment):
+    """The file's text with the lines between its two markers replaced by block."""
+    begin = f"{comment} ---- generated by {COMMAND}, do not edit ----"
+    end = f"{comment} ---- end of generated part ----"
+    text = open(path).read()
+    pattern = re.compile(r"^([ \t]*)" + re.escape(begin) + r"\n.*?^[ \t]*" + re.escape(end) + r"\n",
+                         re.M | re.S)
+    match = pattern.search(text)
+    if not match:
+        raise RuntimeError(f"{path}: no generated part between '{begin}' and '{end}'")
+    indent = match.group(1)
+    new = "\n".join([indent + begin] + block + [indent + end]) + "\n"
+    return text[:match.start()] + new + text[match.end():]
+
+
+# ----------------------------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------------------------
+def figures(coefficients):
+    q = np.asarray(coefficients, float) / 2 ** GAIN_LOG2
+    passband = np.linspace(0.0, PASSBAND_HZ, 2001)
+    stopband = np.linspace(STOPBAND_HZ, FIR_HZ / 2, 2001)
+    chain = 20 * np.log10(cic_gain(passband) * fir_gain(q, passband))
+    stop = 20 * np.log10(fir_gain(q, stopband))
+    return [f"passband_low_db = {chain.min():.4f}",
+            f"passband_high_db = {chain.max():.4f}",
+            f"stopband_db = {stop.max():.2f}",
+            f"coefficient_bits = {signed_bits(coefficients)}"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND,
+                                     description="Design the decimation FIR and write its taps")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing; fail if a generated part differs")
+    args = parser.parse_args(argv)
+
+    coefficients = quantise(design())
+    stale = []
+    for path, block, comment in ((RTL, rtl_block(coefficients), "//"),
+                                 (REFERENCE, reference_block(coefficients), "#")):
+        text = splice(path, block, comment)
+        if text != open(path).read():
+            stale.append(os.path.relpath(path, ROOT))
+            if not args.check:
+                with open(path, "w") as f:
+                    f.write(text)
+    print("\n".join(figures(coefficients)))
+    if args.check and stale:
+        print(f"ERROR: generated part out of date in {', '.join(stale)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
