@@ -12,6 +12,7 @@ XBENCHES  ?= gain pm linearity offset powerdown model agreement
 include mk/seq.mk
 include mk/layout.mk
 include mk/doc.mk
+include mk/dec.mk
 
 SIM_DIR := build/signoff/bomaz.sim.modulator/spec/modulator/tt
 
@@ -22,7 +23,7 @@ sim: seq-netlist layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py $(SIM_DIR)/modulator.dat build/sim/modulator_tt.png
 
-test: pytest seq-test signoff
+test: pytest seq-test dec-lint signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -153,9 +153,9 @@ def simulate(tally, folder, stimulus, expected):
 # ----------------------------------------------------------------------------------------------
 # SNDR
 # ----------------------------------------------------------------------------------------------
-def pcm_sndr(words_path, record_words, folder):
-    """The SNDR of the last SNDR_WORDS words that the RTL strobed in the record, and the
-    record's own over its last RECORD bits, which those words span."""
+def pcm_sndr(words_path, record_words, bits, folder):
+    """The SNDR of the last SNDR_WORDS words that the RTL strobed in the record; both spectra
+    up to the word rate's half go to the run folder for the datasheet."""
     pcm = np.loadtxt(words_path, dtype=np.int64, ndmin=1)
     if pcm.size < record_words or record_words < SNDR_WORDS:
         raise RecordError(f"{words_path}: {pcm.size} words strobed, the record needs "
@@ -164,8 +164,11 @@ def pcm_sndr(words_path, record_words, folder):
     full_scale = 2.0 ** (decimate.WORD_BITS - 1)
     words = sndr_of_samples(tail / full_scale, fs=decimate.WORD_HZ)
     with open(os.path.join(folder, "dec_spectrum.json"), "w") as f:
-        json.dump({"bin_hz": words.bin_hz, "sndr_db": words.sndr_db,
-                   "power_fs2": words.power.tolist()}, f)
+        json.dump({"bin_hz":       words.bin_hz,
+                   "pcm_sndr_db":  words.sndr_db,
+                   "pcm_fs2":      words.power.tolist(),
+                   "bits_sndr_db": bits.sndr_db,
+                   "bits_fs2":     bits.power[:words.power.size].tolist()}, f)
     return words
 
 
@@ -190,7 +193,7 @@ def main():
 
     try:
         bits = sndr(tone[-RECORD:])
-        words = pcm_sndr(words_path, expected_words(tone).size, folder)
+        words = pcm_sndr(words_path, expected_words(tone).size, bits, folder)
     except (OSError, ValueError) as err:
         print(f"ERROR: dec bench: {err}", file=sys.stderr)
         return 1
