@@ -12,6 +12,7 @@ export PLATFORM           = ihp-sg13g2
 
 export VERILOG_FILES      = $(DEC_ROOT)/rtl/bomaz_dec.sv
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 export SDC_FILE           = $(DEC_ORFS)/constraint.sdc
 
 # corners, repaired together
@@ -24,16 +25,23 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
 # The core's corners lie on the tracks and rows (0.48 um by 3.78 um) with the sequencer's
-# margins for the ring; about 79 000 um2 of cells fill 55 % of it.
-export DIE_AREA           = 0 0 420 416
-export CORE_AREA          = 20.16 18.9 400.32 396.9
-export PLACE_DENSITY      = 0.65
+# margins for the ring. At two thirds full, detailed routing took four passes and most of the
+# flow's time; the core is sized for about half.
+export DIE_AREA           = 0 0 470 466
+export CORE_AREA          = 20.16 18.9 450.24 446.04
+export PLACE_DENSITY      = 0.55
 export MAKE_TRACKS        = $(SEQ_ORFS)/make_tracks.tcl
 
 # clock tree
 # Liberty's fanout limit of 8 holds on the clock net too.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+
+# The stock arguments with the two above, and no dummy loads: their outputs drive no net, so
+# sign-off's timing finds drivers without parasitics.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
 
 # routing
 export FASTROUTE_TCL      = $(SEQ_ORFS)/fastroute.tcl
