@@ -51,6 +51,13 @@ for corner in slow fast; do
     hold[$corner]=$(figure hold_slack_ns "$out/sta_$corner.log")
 done
 
+# ---- power at tt, vectorless -----------------------------------------------------------------
+DEC_LIB=$libs/sg13g2_stdcell_typ_1p20V_25C.lib DEC_NETLIST=$results/6_final.v \
+    DEC_SPEF=$results/6_final.spef DEC_SDC=$root/flow/dec/orfs/constraint.sdc \
+    sta -no_init -no_splash -exit flow/dec/dec_power.tcl > "$out/power_tt.log" 2>&1 ||
+    { tail -n 20 "$out/power_tt.log" >&2; fail "power failed at tt"; }
+power=$(figure power_uw "$out/power_tt.log")
+
 # ---- violations ------------------------------------------------------------------------------
 # Detailed routing prints its count after every pass; the last one stands.
 drc=$(grep -E 'DRT-0199\]  +Number of violations = [0-9]+\.' "$logs/5_2_route.log" | tail -n 1 |
@@ -74,3 +81,4 @@ echo "drc_violations = $drc"
 echo "antenna_violations = $antenna"
 echo "unrouted_nets = $unrouted"
 echo "violations = $(( drc + antenna + unrouted ))"
+echo "power_tt_uw = $power"
