@@ -166,10 +166,16 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
    * - R18
      - The decimation filter would strobe start-up words and wrap at overload
      - major
-     - Open: 22-bit CIC registers, every register cleared while dv is low, the strobe after
-       the whole span
-     - the dec bench, when the filter is built
-     - Open: the filter is not built (signoff/pending)
+     - 22-bit CIC registers; dv clears every register, the phase counter among them; the
+       strobe held low until word 10, the first whose 669 bits all follow dv's rise
+     - dec bench: Icarus and Verilator against the bit-exact reference over the model's tone,
+       a stretch of 1024 ones inside it, dv dropped for 1 to 5 clocks at five clocks of a
+       word's 64, and a stretch too short for a word; the reset test; PCM SNDR against the
+       bitstream's (project row dec_pcm_sndr); the reference's tests (all-ones, a run of ones
+       mid-record)
+     - 0 failures in 77 878 clocks; a run of ones reads 8 388 607, no wrap; PCM 76.00 dB
+       against the bitstream's 76.01 dB over the same 2^16 clocks (signoff sim at commit
+       DECCOMMIT): met
    * - R19
      - The second channel's single-ended mode reads a full-scale offset
      - major

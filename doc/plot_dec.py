@@ -94,7 +94,7 @@ def plot_spectrum(data, path):
     ax.set_ylim(FLOOR_DB, 10)
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("power (dBFS a bin, Hann)")
-    ax.set_title("Model bitstream at -6 dBFS and its PCM, 78.125 Hz bins", fontsize=10)
+    ax.set_title("Model bitstream (tt, -6 dBFS) and the RTL's PCM, 78.125 Hz bins", fontsize=10)
     ax.legend(loc="upper right", fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -38,7 +38,7 @@ module bomaz_dec (
   endfunction
   // ---- end of generated part ----
 
-  // ---- sizes -----------------------------------------------------------------------------------
+  // ---- sizes ---------------------------------------------------------------------------------
   localparam int ORDER     = 4;
   localparam int DECIM     = 32;                        // CIC; the FIR decimates by 2
   localparam int CIC_BITS  = 22;                        // +2^20, a run of ones, needs 22
@@ -52,7 +52,7 @@ module bomaz_dec (
   localparam logic signed [OUT_BITS-1:0] WORD_MAX = OUT_BITS'(2 ** (WORD_BITS - 1) - 1);
   localparam logic signed [OUT_BITS-1:0] WORD_MIN = -OUT_BITS'(2 ** (WORD_BITS - 1));
 
-  // ---- schedule, clocks of a word's 64 ---------------------------------------------------------
+  // ---- schedule, clocks of a word's 64 -------------------------------------------------------
   localparam logic [5:0] INSERT_EVEN = 6'd1;            // c[2j], formed at clock 0
   localparam logic [5:0] INSERT_ODD  = 6'd33;           // c[2j+1], formed at clock 32
   localparam logic [5:0] MAC_FIRST   = 6'd34;
@@ -64,7 +64,7 @@ module bomaz_dec (
   localparam int FIRST_WORD   = (FIRST_SAMPLE + TAPS - 1) / 2;
   localparam int COUNT_BITS   = $clog2(FIRST_WORD + 1);
 
-  // ---- state -----------------------------------------------------------------------------------
+  // ---- state ---------------------------------------------------------------------------------
   logic [5:0]            phase;
   logic [COUNT_BITS-1:0] words;   // words computed since dv rose, held at FIRST_WORD
 
@@ -75,7 +75,7 @@ module bomaz_dec (
 
   logic signed [ACC_BITS-1:0] acc;
 
-  // ---- integrators and combs -------------------------------------------------------------------
+  // ---- integrators and combs -----------------------------------------------------------------
   // The integrators chain within a clock and the registers wrap; only the combs' difference
   // needs to be exact, and it is, because it fits in CIC_BITS.
   logic [ORDER-1:0][CIC_BITS-1:0] integ_next;
@@ -91,7 +91,7 @@ module bomaz_dec (
     assign diff[k+1] = diff[k] - delay[k];
   end
 
-  // ---- multiply-accumulate ---------------------------------------------------------------------
+  // ---- multiply-accumulate -------------------------------------------------------------------
   // The line rotates once a tap, so its last register meets every tap in turn, oldest sample
   // first. The taps are symmetric, so tap t also serves the t-th newest.
   logic [4:0]                  tap;
@@ -110,7 +110,7 @@ module bomaz_dec (
     return word[WORD_BITS-1:0];
   endfunction
 
-  // ---- registers -------------------------------------------------------------------------------
+  // ---- registers -----------------------------------------------------------------------------
   // dv clears the filter asynchronously. It is launched by clk, so its release is timed as a
   // recovery check against clk.
   always_ff @(posedge clk or negedge dv) begin

@@ -14,13 +14,15 @@ measured per-clock transfer, carries the SNDR row, and agrees with the transisto
 density. A transistor spectrum checks it outside CI (`make spectrum`): at tt the transistors lie
 inside the model's spread, at fast 2.7 dB below it, and at slow the record has not yet run to
 its end (section 3). The
-wake-up sequencer goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`; what is not met is listed in
+wake-up sequencer goes through the kit's stock OpenROAD flow, and so does the decimation filter
+that turns the bitstream into 24-bit PCM at 80 kS/s, bit-exact to its Python reference. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
 ## 1. Block diagram
 
 The macro contains two integrators, a comparator, a feedback DAC, a clock generator, a bias
-block and the wake-up sequencer.
+block and the wake-up sequencer. The decimation filter is placed outside it, in the
+microcontroller's logic.
 
 ```
             vrefp vrefn vcm (1 kOhm each)                      ibias (1 uA into the pin)
@@ -42,6 +44,9 @@ block and the wake-up sequencer.
              +-----------------------------------------------------------+
  pd -------> bomaz_seq (SystemVerilog, synthesised to sg13g2 cells): synchronises pd,
              holds rst 16 clocks, raises dv 8 clocks later --> rst to the integrators, dv out
+
+ bs, dv, clk --> bomaz_dec (SystemVerilog, outside the macro): sinc4 CIC by 32, 18-tap FIR
+                 by 2 on one multiply-accumulate --> pcm (24 bits) and strobe, 80 kS/s
 ```
 
 vdda feeds the two inverters and the bias block, and vddd the clock generator, comparator, DAC
@@ -107,6 +112,11 @@ figures with their conditions.
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
 | Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
+| Decimation filter's bench, failures (0) | RTL in Icarus and Verilator against its reference, reset test (signoff sim at commit DECCOMMIT) | 0 | | | met |
+| Decimation filter's PCM SNDR less the bitstream's, 1024 words of a -6 dBFS tone (project row, within +-0.5 dB) | dec bench, model bitstream at tt (signoff sim at commit DECCOMMIT) | -0.01 dB (76.00 against 76.01 dB) | | | met |
+| Decimation filter's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA (signoff sim at commit 50c5b29) | 69.72 / 0.313 ns (slow), 74.47 / 0.093 ns (fast) | | | met |
+| Decimation filter's routing, DRC and antenna violations (0) | OpenROAD flow (signoff sim at commit 50c5b29) | 0 | | | met |
+| Decimation filter's area and power | OpenROAD flow (signoff sim at commit 50c5b29) | die 470 um x 466 um, 6155 cells, 91 849 um2; 795 uW at tt, vectorless | | | printed |
 | bomaz_int1 DRC, LVS, extraction (int1.toml) | layout | pass | | | met |
 | bomaz_int1 area | layout | 14 141 um2 | | | printed |
 | Macro area | estimate from the cells' devices and capacitors | about 25 500 um2 | | | printed |
@@ -131,7 +141,12 @@ and the parts not built yet in signoff/pending, and int1.toml ended SIGNOFF PASS
 faults were caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's
 size fails loop_sndr, the pm deck's known-answer loop turned round fails pm_known_answer, dv one
 clock early fails the sequencer's bench, the SNDR script's three slips fail its tests, and an
-unwired Ci1 unit fails LVS. The pm deck's old sign slip is a listed miss (failure 79). The SNDR's inverter-noise term is an
+unwired Ci1 unit fails LVS. The decimation filter's rows and its two faults (the FIR's
+coefficient address one tap ahead, which fails the filter's bench, and a CIC stage dropped from
+its reference, which fails the reference's tests) were added after that run; their figures come
+from the runs named in the table. Both faults were caught on patched copies of the project, by
+`signoff sim` of the filter's bench and by the reference's tests, but not yet by the sign-off's
+own fault check, which reruns every row first. The pm deck's old sign slip is a listed miss (failure 79). The SNDR's inverter-noise term is an
 estimate from `.noise` (datasheet, section 8).
 
 ![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
@@ -148,8 +163,8 @@ outside CI, and every failure met. The design-review table is doc/design_review.
 
     make sim        # the modulator at the typical corner: density, data-valid clock, power,
                     # and build/sim/modulator_tt.png (bitstream, x1, x2)
-    make test       # pytest, the sequencer's RTL tests, and signoff run on every
-                    # configuration in signoff/
+    make test       # pytest, the sequencer's RTL tests, the filter's lint, and signoff run
+                    # on every configuration in signoff/
     make layout     # build/layout/bomaz_int1.gds
     make crossings  # the short benches at five crossing corners, outside CI
     make spectrum   # the analog core for 4096 clocks of a -6 dBFS tone at tt, slow and fast,
@@ -159,12 +174,19 @@ outside CI, and every failure met. The design-review table is doc/design_review.
     make overload   # the analog core at -1.2 FS, then -0.25 FS: clocks to settle, outside CI
     make seq-bench  # the sequencer's logic bench (Icarus, Verilator, reset test)
     make seq-flow   # the sequencer through the stock OpenROAD flow, and its slack
+    make dec-bench  # the decimation filter's bench (Icarus, Verilator, reset test, PCM SNDR)
+    make dec-flow   # the decimation filter through the stock OpenROAD flow, slack and power
+    make dec-taps   # the FIR's design, written into the RTL and its reference
+    make dec-cases  # the filter bench's model bitstream, from a model bench at tt
+    make dec-plots  # the filter's response and the PCM's spectrum, from a dec-bench run
     make area       # the area table of the datasheet
     make datasheet-plots   # the model's spectrum and SNDR sweep, from a sign-off run
 
 A captured bitstream (one bit a line, 0/1 or -1/+1, at 5.12 MHz) gives its SNDR with
 `python3 -m bomaz.sndr FILE`; `--short` takes a record of 4096 bits with a coherent tone two bins
-clear of DC (the spectrum bench's record), which the default refuses.
+clear of DC (the spectrum bench's record), which the default refuses. The same file gives the
+decimation filter's PCM words, one a line, with `python3 -m bomaz.decimate FILE OUT` (the first
+bit is the first read with dv high).
 
 `make test` ends with the sign-off's verdicts. **Only a last line of SIGNOFF PASS is signed
 off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pending`).
@@ -180,7 +202,7 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
   for the sign-off's DRC, LVS and extraction.
 - Icarus Verilog and Verilator (the RTL tests), Yosys with read_slang (the sequencer's
   synthesis to sg13g2 cells), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and
-  OpenSTA (the sequencer's layout and timing).
+  OpenSTA (the sequencer's and the decimation filter's layout, timing and power).
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
@@ -205,12 +227,13 @@ The folders hold the following.
 | `cells/` | one SPICE subcircuit a block, with the reason for each size; helpers (`bomaz_cinv`, `bomaz_tg`, `bomaz_gates`); the top level `bomaz_top` |
 | `benches/` | ngspice decks named by the sign-off (modulator, powerdown, offset, linearity, pm, gain, agreement, biasload), the model's block and transfer decks, the benches' reference source, the model (and loop), agreement, spectrum, pdpulse and overload command benches, the modulator's post script and plots |
 | `layout/` | the first integrator's klayout.db script and its picture |
-| `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the behavioural model and its parameters from block runs, int1's per-clock transfer (schedule, bend, the model's table), reading a bench record into clocked bits |
-| `rtl/` | the wake-up sequencer and its self-checking testbench |
+| `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the decimation filter's bit-exact reference, the behavioural model and its parameters from block runs, int1's per-clock transfer (schedule, bend, the model's table), reading a bench record into clocked bits |
+| `rtl/` | the wake-up sequencer and the decimation filter, with their self-checking testbenches and reset tests |
 | `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed); the logic bench and the OpenROAD flow script with its design files |
+| `flow/dec/` | the decimation FIR's design script, the filter's bench and its OpenROAD flow script with its design files |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `crossings/` | the crossing corners' configuration, run by `make crossings` |
 | `spectrum/` | the transistor spectrum's configuration, run by `make spectrum` |
 | `longruns/` | the power-down pulse and overload configuration, run by `make pdpulse` and `make overload` |
-| `tests/` | pytest; `tests/cases/` the SNDR script's inputs with their generator; `tests/faults/` the planted faults' patches |
+| `tests/` | pytest; `tests/cases/` the SNDR script's inputs and the filter bench's model bitstream, with their generators; `tests/faults/` the planted faults' patches |
 | `doc/` | datasheet, design notes, the design-review table, plots and their scripts, the area estimate |

@@ -4,8 +4,8 @@
 
 Bomaz is a hard-macro, second-order, single-bit delta-sigma modulator for the audio and sensor
 input of a low-power microcontroller. It samples at 5.12 MHz with an oversampling ratio of 128,
-which gives a 20 kHz signal band, and delivers a bitstream for a decimation filter in the
-microcontroller. Its two integrators are auto-zeroed cascode CMOS inverters with cap_cmim
+which gives a 20 kHz signal band, and delivers a bitstream. A decimation filter for the
+microcontroller's logic (section 9) turns the bitstream into 24-bit PCM at 80 kS/s. Its two integrators are auto-zeroed cascode CMOS inverters with cap_cmim
 capacitors, not op-amps, so the macro draws about 25 uW at 1.2 V. It runs from 1.08 to 1.32 V
 on sg13_lv devices over -40 to 85 C, and has a power-down pin and a defined wake-up. Full scale
 (FS) is +-0.35 V about vcm.
@@ -232,3 +232,157 @@ the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dB
 
 The spectrum and the SNDR sweep are drawn by `make datasheet-plots` (doc/plot_model.py) from the
 model bench's results of that run. The layout picture is drawn by `make layout-png`.
+
+## 9. Decimation filter
+
+The decimation filter (`rtl/bomaz_dec.sv`) is synthesisable SystemVerilog that turns bs into
+24-bit PCM at 80 kS/s, a decimation of 64, so the whole 20 kHz band survives. It is placed in
+the microcontroller's logic beside the macro, clocked by clk and enabled by dv.
+`bomaz/decimate.py` is its bit-exact reference, and `python3 -m bomaz.decimate BITS OUT` writes
+the words that the filter strobes for a captured bitstream (one bit a line, 0/1 or -1/+1, the
+first bit read after dv rose).
+
+### 9.1 Chain
+
+The stages are listed below.
+
+| Stage | Rate out | Arithmetic |
+|---|---|---|
+| Input | 5.12 MHz | bs = 1 is +1, bs = 0 is -1 |
+| sinc4 CIC, decimation 32 | 160 kS/s | Four integrators every clock and four combs every 32nd clock, in 22-bit registers that wrap; output c[m] within +-2^20 |
+| FIR, decimation 2 | 80 kS/s | 18 symmetric 16-bit taps summing to 2^16, one multiply-accumulate a clock on a rotating delay line of 18 samples, 43-bit accumulator |
+| Output word | 80 kS/s | Accumulator rounded half up at 2^13, held within 2^23 - 1 and -2^23 |
+
+The integrators wrap, but the combs' output is exact, because c[m] lies within +-2^20 and 22
+bits hold +2^20. A run of ones therefore reads positive full scale and never wraps. The FIR's
+taps are a minimax fit, by linear programming, to the inverse of the sinc4's droop over 0 to
+20 kHz and to zero over 60 to 80 kHz (the stopband weighted 300 times the passband), rounded to
+integers that sum to exactly 2^16. `flow/dec/fir_design.py` designs them and writes them into
+the RTL and the reference (`make dec-taps`); a test fails if either file's copy is stale.
+
+### 9.2 Ports
+
+The filter's ports are listed below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | The modulator's 5.12 MHz clock |
+| dv | input | 1 | The macro's data valid; low clears every register at once |
+| bs | input | 1 | The macro's bitstream, read at clk's rising edge |
+| pcm | output | 24 | PCM word, two's complement, 2^23 is FS |
+| strobe | output | 1 | High for one clock after pcm takes a new word |
+
+### 9.3 Word format
+
+pcm holds the filtered input times 2^23, rounded. A bitstream of DC density d reads d 2^23 once
+the filter has settled, exactly when d repeats within each 32 bits, so five ones in eight
+(+0.25 FS) read 2 097 152 (0x200000). A run of ones reads 8 388 607 (0x7FFFFF), where the word
+saturates, and a run of zeros reads -8 388 608 (0x800000).
+
+### 9.4 Timing and start-up
+
+Every word takes 64 clocks. The clocks below are counted from dv's rise: clock 0 is the first
+rising edge of clk with dv high, and the table gives the clock within each word's 64.
+
+| Clock | Action |
+|---|---|
+| 0, 32 | The combs take the last integrator, so c[m] covers the bits up to clock 32 m - 1 |
+| 1, 33 | c[m] enters the delay line; at 33 the accumulator is preset to 2^12, which rounds |
+| 34 to 51 | One tap a clock: the line's last sample times the tap, then the line rotates |
+| 52 | pcm takes the word, and strobe is high until clock 53 |
+
+Word j takes c[2j - 16] to c[2j + 1], which cover bits 64 j - 637 to 64 j + 31 (669 bits, the
+sinc4's 125 and the FIR's 17 steps of 32). It is strobed at clock 64 j + 52, 21 clocks after
+its newest bit. The filter is linear-phase, so its group delay from bs to the strobe is 355
+clocks (69.3 us).
+
+While dv is low every register is cleared, the phase counter among them, and pcm and strobe are
+held at zero. The strobe stays low up to word 10, the first whose bits all follow dv's rise, so
+the first word is strobed at clock 692 (135 us after dv rises) and one follows every 64 clocks
+(12.5 us). A fall of dv at any clock clears the filter, and its next rise starts the same
+sequence, so no start-up word is strobed.
+
+dv clears the flops asynchronously. It leaves the sequencer's flop just after clk's rising
+edge, so its release is timed by the flops' recovery and removal checks against clk, which the
+flow's timing includes.
+
+### 9.5 Response
+
+The quantised filter's gain is summarised below. The chain's gain is that of the sinc4 and the
+FIR at the input rate, before the output rate folds it.
+
+| Band | Gain | Note |
+|---|---|---|
+| 0 to 20 kHz | -0.013 to +0.013 dB | Passband, the sinc4's droop included (limit +-0.05 dB) |
+| 60 to 100 kHz | at most -93.6 dB, FIR alone; at most -103.2 dB, chain | Folds onto 0 to 20 kHz at the FIR's decimation (limit 80 dB) |
+| 140 to 180 kHz | at most -67.6 dB, chain | Folds onto 0 to 20 kHz at the sinc4's decimation; the FIR passes it, so the sinc4 alone sets it |
+
+The band about 160 kHz (and its multiples) is rejected by the sinc4 alone, by 67.6 dB at its
+edges and more toward its centre. In the bench's bitstream that band holds noise 40 dB below the
+tone. Calculated from the bitstream's spectrum and the filter's gain, every band that folds onto
+0 to 20 kHz together adds noise 44 dB below the in-band noise, and the bench's SNDR shows no
+loss.
+
+![Gain of the quantised filter](dec_response.png)
+
+### 9.6 Bench
+
+The bench `dec` runs the RTL in Icarus and in Verilator for 77 878 clocks and compares every
+strobed word with the reference. The record holds the model's -6 dBFS tone at tt for
+2^16 + 2^11 clocks (`tests/cases/dec_tone.bits`), a stretch of 1024 ones and 1024 zeros inside
+a tone, drops of dv for 1 to 5 clocks at clocks 8, 40, 24, 52 and 53 of a word's 64 (mid-
+accumulation, on the strobe's clock and just after it), and a stretch with dv high too short for
+a word. Each stretch with dv high is checked against the reference run on that stretch alone. The
+reset test (Icarus) starts with every register, clk and dv unknown, holds bs unknown whenever dv
+is low, makes the clock unknown during a drop of dv, and fails on any unknown output once dv
+has been low. The PCM's SNDR is read from the last 1024 words of the tone record and compared
+with the bitstream's own over its last 2^16 bits, which those words span.
+
+The results, from `signoff sim signoff/bomaz.toml dec` at commit 50c5b29 (12 processor-seconds,
+Verilator's build included), are given below.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Failures (Icarus, Verilator, reset test) | 0 (0, 0, 0) | 0 |
+| Bitstream's SNDR, last 2^16 bits | 76.01 dB | |
+| PCM's SNDR, last 1024 words | 76.00 dB | |
+| PCM less bitstream | -0.01 dB | +-0.5 dB |
+
+![Model bitstream and the filter's PCM](dec_spectrum.png)
+
+The plots are drawn by `make dec-plots` (doc/plot_dec.py), the spectrum from that run's words.
+
+### 9.7 Implementation
+
+The filter goes through the kit's stock OpenROAD flow by one script (`make dec-flow`, the bench
+`dec_flow`), with the slow and fast Liberty repaired together, and is timed after routing at
+each corner alone with a 5 % derate. The table gives the run of `signoff sim signoff/bomaz.toml
+dec_flow` at commit 50c5b29 (589 processor-seconds, 333 s with NUM_CORES = 2).
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) | Limit |
+|---|---|---|---|
+| Setup slack at 5.12 MHz | 69.72 ns | 74.47 ns | at least 0 |
+| Hold slack | 0.313 ns | 0.093 ns | at least 0 |
+| Routing DRC, antenna violations and unrouted nets | 0 | | 0 |
+
+The timing includes dv's recovery and removal checks at every flop. The layout is summarised
+below.
+
+| Figure | Value |
+|---|---|
+| Die | 470 um x 466 um (219 020 um2) |
+| Core | 430.08 um x 427.14 um (183 704 um2) |
+| Standard cells, fill aside | 6155, 91 849 um2 (50 % of the core) |
+| of which flops | 672, 32 921 um2 |
+| of which clock tree and timing repair | 130 and 366 buffers, 8 608 um2 |
+| Synthesis (Yosys, area-mapped) | 5915 cells, 86 034 um2 |
+
+The FIR's multiplier (22 by 16 bits) takes about 23 000 um2, the difference between the RTL
+synthesised with and without it (Yosys, typical Liberty), and the delay line's 396 flops with
+their 396 enable multiplexers about 26 600 um2.
+
+The power at typical (1.2 V, 25 C Liberty, the routed netlist and its parasitics) is 795 uW.
+It is a vectorless estimate: bs toggles on half the clocks and dv is held, and OpenSTA
+propagates activity through the logic rather than simulating it, so the figure is an
+estimate, not a measurement. The flow's own report, with its default activity, gives 605 uW
+at slow and 924 uW at fast.
