@@ -112,8 +112,8 @@ figures with their conditions.
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
 | Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
-| Decimation filter's bench, failures (0) | RTL in Icarus and Verilator against its reference, reset test (signoff sim at commit DECCOMMIT) | 0 | | | met |
-| Decimation filter's PCM SNDR less the bitstream's, 1024 words of a -6 dBFS tone (project row, within +-0.5 dB) | dec bench, model bitstream at tt (signoff sim at commit DECCOMMIT) | -0.01 dB (76.00 against 76.01 dB) | | | met |
+| Decimation filter's bench, failures (0) | RTL in Icarus and Verilator against its reference, reset test (signoff sim at commit 094fbe1) | 0 | | | met |
+| Decimation filter's PCM SNDR less the bitstream's, 1024 words of a -6 dBFS tone (project row, within +-0.5 dB) | dec bench, model bitstream at tt (signoff sim at commit 094fbe1) | -0.01 dB (76.00 against 76.01 dB) | | | met |
 | Decimation filter's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA (signoff sim at commit 50c5b29) | 69.72 / 0.313 ns (slow), 74.47 / 0.093 ns (fast) | | | met |
 | Decimation filter's routing, DRC and antenna violations (0) | OpenROAD flow (signoff sim at commit 50c5b29) | 0 | | | met |
 | Decimation filter's area and power | OpenROAD flow (signoff sim at commit 50c5b29) | die 470 um x 466 um, 6155 cells, 91 849 um2; 795 uW at tt, vectorless | | | printed |

@@ -338,8 +338,8 @@ is low, makes the clock unknown during a drop of dv, and fails on any unknown ou
 has been low. The PCM's SNDR is read from the last 1024 words of the tone record and compared
 with the bitstream's own over its last 2^16 bits, which those words span.
 
-The results, from `signoff sim signoff/bomaz.toml dec` at commit 50c5b29 (12 processor-seconds,
-Verilator's build included), are given below.
+The results, from `signoff sim signoff/bomaz.toml dec` at commit 094fbe1 (11.7
+processor-seconds, Verilator's build included), are given below.
 
 | Figure | Result | Limit |
 |---|---|---|
