@@ -24,7 +24,8 @@ dec-cases: seq-netlist layout
 # The scripts write into SIGNOFF_DIR whenever it is set, so it is cleared here.
 dec-bench:
 	@mkdir -p $(DEC_BENCH_DIR)
-	env -u SIGNOFF_DIR $(PYTHON) flow/dec/dec_bench.py $(DEC_BENCH_DIR) > $(DEC_BENCH_DIR)/figures.txt; \
+	env -u SIGNOFF_DIR $(PYTHON) flow/dec/dec_bench.py $(DEC_BENCH_DIR) \
+	    > $(DEC_BENCH_DIR)/figures.txt; \
 	    status=$$?; cat $(DEC_BENCH_DIR)/figures.txt; \
 	    [ $$status -eq 0 ] && grep -qx 'failures = 0' $(DEC_BENCH_DIR)/figures.txt
 

@@ -87,7 +87,8 @@ class Tally:
 
     def run(self, part, log, command, cwd):
         with open(log, "w") as out:
-            status = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, cwd=cwd, stdout=out,
+                                    stderr=subprocess.STDOUT).returncode
         text = open(log).read()
         found = SUMMARY.findall(text)
         if found:
@@ -101,7 +102,8 @@ class Tally:
 
     def build(self, part, log, command, cwd):
         with open(log, "w") as out:
-            status = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, cwd=cwd, stdout=out,
+                                    stderr=subprocess.STDOUT).returncode
         if status != 0:
             self.not_run(part, log, "build failed")
         return status == 0

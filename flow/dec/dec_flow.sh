@@ -30,7 +30,8 @@ figure() {
 rm -rf "$work"
 start=$SECONDS
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/dec/orfs/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > "$out/flow.log" 2>&1 || { tail -n 30 "$out/flow.log" >&2; fail "flow failed"; }
+    NUM_CORES=2 finish > "$out/flow.log" 2>&1 ||
+    { tail -n 30 "$out/flow.log" >&2; fail "flow failed"; }
 flow_seconds=$(( SECONDS - start ))
 for file in 6_final.v 6_final.spef 6_final.odb; do
     [[ -s $results/$file ]] || fail "missing $results/$file"

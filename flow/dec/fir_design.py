@@ -12,19 +12,18 @@ from scipy.optimize import linprog
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from bomaz.decimate import (CIC_DECIMATION, CIC_ORDER, CLOCK_HZ, FIR_DECIMATION,  # noqa: E402
-                            PASSBAND_HZ, STOPBAND_HZ, cic_gain, fir_gain)
+from bomaz.decimate import (CIC_DECIMATION, CLOCK_HZ, PASSBAND_HZ, STOPBAND_HZ,  # noqa: E402
+                            cic_gain, fir_gain)
 
-RTL       = os.path.join(ROOT, "rtl", "bomaz_dec.sv")
-REFERENCE = os.path.join(ROOT, "bomaz", "decimate.py")
-COMMAND   = "python3 flow/dec/fir_design.py"
+RTL         = os.path.join(ROOT, "rtl", "bomaz_dec.sv")
+REFERENCE   = os.path.join(ROOT, "bomaz", "decimate.py")
+COMMAND     = "python3 flow/dec/fir_design.py"
 
-TAPS      = 18
-GAIN_LOG2 = 16                           # quantised taps sum to exactly 2^16
-GRID      = 300                          # points a band
+TAPS        = 18
+GAIN_LOG2   = 16                         # quantised taps sum to exactly 2^16
+GRID        = 300                        # points a band
 STOP_WEIGHT = 300.0                      # stopband error against passband error
-
-FIR_HZ = CLOCK_HZ / CIC_DECIMATION
+FIR_HZ      = CLOCK_HZ / CIC_DECIMATION
 
 
 # ----------------------------------------------------------------------------------------------
@@ -103,7 +102,8 @@ def rtl_block(coefficients):
              f"  localparam int GAIN_LOG2 = {GAIN_LOG2};  // taps sum to 2^{GAIN_LOG2}",
              f"  localparam int COEF_BITS = {width};",
              "",
-             f"  function automatic logic signed [COEF_BITS-1:0] coefficient(input logic [4:0] tap);",
+             "  function automatic logic signed [COEF_BITS-1:0] coefficient("
+             "input logic [4:0] tap);",
              "    case (tap)"]
     for k, c in enumerate(coefficients):
         key = f"5'd{k}:"
