@@ -169,7 +169,7 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
      - 22-bit CIC registers; dv clears every register, the phase counter among them; the
        strobe held low until word 10, the first whose 669 bits all follow dv's rise
      - dec bench: Icarus and Verilator against the bit-exact reference over the model's tone,
-       a stretch of 1024 ones inside it, dv dropped for 1 to 5 clocks at five clocks of a
+       a stretch of 1024 ones inside it, dv dropped for 1 to 5 clocks at six clocks of a
        word's 64, and a stretch too short for a word; the reset test; PCM SNDR against the
        bitstream's (project row dec_pcm_sndr); the reference's tests (all-ones, a run of ones
        mid-record)

@@ -275,8 +275,8 @@ The filter's ports are listed below.
 ### 9.3 Word format
 
 pcm holds the filtered input times 2^23, rounded. A bitstream of DC density d reads d 2^23 once
-the filter has settled, exactly when d repeats within each 32 bits, so five ones in eight
-(+0.25 FS) read 2 097 152 (0x200000). A run of ones reads 8 388 607 (0x7FFFFF), where the word
+the filter has settled, exactly when its bit pattern repeats with a period that divides 32, so
+five ones in eight (+0.25 FS) read 2 097 152 (0x200000). A run of ones reads 8 388 607 (0x7FFFFF), where the word
 saturates, and a run of zeros reads -8 388 608 (0x800000).
 
 ### 9.4 Timing and start-up
@@ -314,7 +314,7 @@ FIR at the input rate, before the output rate folds it.
 | Band | Gain | Note |
 |---|---|---|
 | 0 to 20 kHz | -0.013 to +0.013 dB | Passband, the sinc4's droop included (limit +-0.05 dB) |
-| 60 to 100 kHz | at most -93.6 dB, FIR alone; at most -103.2 dB, chain | Folds onto 0 to 20 kHz at the FIR's decimation (limit 80 dB) |
+| 60 to 100 kHz | at most -93.6 dB, FIR alone; at most -103.2 dB, chain | Folds onto 0 to 20 kHz at the FIR's decimation (limit -80 dB) |
 | 140 to 180 kHz | at most -67.6 dB, chain | Folds onto 0 to 20 kHz at the sinc4's decimation; the FIR passes it, so the sinc4 alone sets it |
 
 The band about 160 kHz (and its multiples) is rejected by the sinc4 alone, by 67.6 dB at its
@@ -330,12 +330,12 @@ loss.
 The bench `dec` runs the RTL in Icarus and in Verilator for 77 878 clocks and compares every
 strobed word with the reference. The record holds the model's -6 dBFS tone at tt for
 2^16 + 2^11 clocks (`tests/cases/dec_tone.bits`), a stretch of 1024 ones and 1024 zeros inside
-a tone, drops of dv for 1 to 5 clocks at clocks 8, 40, 24, 52 and 53 of a word's 64 (mid-
-accumulation, on the strobe's clock and just after it), and a stretch with dv high too short for
-a word. Each stretch with dv high is checked against the reference run on that stretch alone. The
-reset test (Icarus) starts with every register, clk and dv unknown, holds bs unknown whenever dv
-is low, makes the clock unknown during a drop of dv, and fails on any unknown output once dv
-has been low. The PCM's SNDR is read from the last 1024 words of the tone record and compared
+a tone, six drops of dv for 1 to 5 clocks at clocks 0, 8, 40, 24, 52 and 53 of a word's 64
+(among them mid-accumulation, on the strobe's clock and just after it), and a stretch with dv
+high too short for a word. Each stretch with dv high is checked against the reference run on
+that stretch alone. The reset test (Icarus) starts with every register, clk and dv unknown,
+holds bs unknown whenever dv is low, makes the clock unknown during a drop of dv, and fails on
+any unknown output once dv has been low. The PCM's SNDR is read from the last 1024 words of the tone record and compared
 with the bitstream's own over its last 2^16 bits, which those words span.
 
 The results, from `signoff sim signoff/bomaz.toml dec` at commit 094fbe1 (11.7
@@ -383,6 +383,5 @@ their 396 enable multiplexers about 26 600 um2.
 
 The power at typical (1.2 V, 25 C Liberty, the routed netlist and its parasitics) is 795 uW.
 It is a vectorless estimate: bs toggles on half the clocks and dv is held, and OpenSTA
-propagates activity through the logic rather than simulating it, so the figure is an
-estimate, not a measurement. The flow's own report, with its default activity, gives 605 uW
+propagates that activity through the logic rather than simulating it. The flow's own report, with its default activity, gives 605 uW
 at slow and 924 uW at fast.
