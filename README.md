@@ -13,9 +13,9 @@ behavioural model with its parameters from block simulations at each corner, amo
 measured per-clock transfer, carries the SNDR row, and agrees with the transistors on the DC
 density. A transistor spectrum checks it outside CI (`make spectrum`): at tt the transistors lie
 inside the model's spread, at fast 2.7 dB below it, and at slow the record has not yet run to
-its end (section 3). The
-wake-up sequencer goes through the kit's stock OpenROAD flow, and so does the decimation filter
-that turns the bitstream into 24-bit PCM at 80 kS/s, bit-exact to its Python reference. The datasheet is `doc/datasheet.md`; what is not met is listed in
+its end (section 3). The wake-up sequencer goes through the kit's stock OpenROAD flow, and so
+does the decimation filter that turns the bitstream into 24-bit PCM at 80 kS/s, bit-exact to its
+Python reference. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
 ## 1. Block diagram
@@ -146,8 +146,9 @@ coefficient address one tap ahead, which fails the filter's bench, and a CIC sta
 its reference, which fails the reference's tests) were added after that run; their figures come
 from the runs named in the table. Both faults were caught on patched copies of the project, by
 `signoff sim` of the filter's bench and by the reference's tests, but not yet by the sign-off's
-own fault check, which reruns every row first. The pm deck's old sign slip is a listed miss (failure 79). The SNDR's inverter-noise term is an
-estimate from `.noise` (datasheet, section 8).
+own fault check, which reruns every row first. The pm deck's old sign slip is a listed miss
+(failure 79). The SNDR's inverter-noise term is an estimate from `.noise` (datasheet, section
+8).
 
 ![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
 

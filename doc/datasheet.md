@@ -5,10 +5,10 @@
 Bomaz is a hard-macro, second-order, single-bit delta-sigma modulator for the audio and sensor
 input of a low-power microcontroller. It samples at 5.12 MHz with an oversampling ratio of 128,
 which gives a 20 kHz signal band, and delivers a bitstream. A decimation filter for the
-microcontroller's logic (section 9) turns the bitstream into 24-bit PCM at 80 kS/s. Its two integrators are auto-zeroed cascode CMOS inverters with cap_cmim
-capacitors, not op-amps, so the macro draws about 25 uW at 1.2 V. It runs from 1.08 to 1.32 V
-on sg13_lv devices over -40 to 85 C, and has a power-down pin and a defined wake-up. Full scale
-(FS) is +-0.35 V about vcm.
+microcontroller's logic (section 9) turns the bitstream into 24-bit PCM at 80 kS/s. Its two
+integrators are auto-zeroed cascode CMOS inverters with cap_cmim capacitors, not op-amps, so the
+macro draws about 25 uW at 1.2 V. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85
+C, and has a power-down pin and a defined wake-up. Full scale (FS) is +-0.35 V about vcm.
 
 The macro contains the blocks below. The first integrator samples vin on Cs1 (0.5 pF) while its
 inverter auto-zeroes, and integrates Cs1's charge into Ci1 (2 pF) in the other phase. The
@@ -276,8 +276,8 @@ The filter's ports are listed below.
 
 pcm holds the filtered input times 2^23, rounded. A bitstream of DC density d reads d 2^23 once
 the filter has settled, exactly when its bit pattern repeats with a period that divides 32, so
-five ones in eight (+0.25 FS) read 2 097 152 (0x200000). A run of ones reads 8 388 607 (0x7FFFFF), where the word
-saturates, and a run of zeros reads -8 388 608 (0x800000).
+five ones in eight (+0.25 FS) read 2 097 152 (0x200000). A run of ones reads 8 388 607
+(0x7FFFFF), where the word saturates, and a run of zeros reads -8 388 608 (0x800000).
 
 ### 9.4 Timing and start-up
 
@@ -328,15 +328,15 @@ loss.
 ### 9.6 Bench
 
 The bench `dec` runs the RTL in Icarus and in Verilator for 77 878 clocks and compares every
-strobed word with the reference. The record holds the model's -6 dBFS tone at tt for
-2^16 + 2^11 clocks (`tests/cases/dec_tone.bits`), a stretch of 1024 ones and 1024 zeros inside
-a tone, six drops of dv for 1 to 5 clocks at clocks 0, 8, 40, 24, 52 and 53 of a word's 64
-(among them mid-accumulation, on the strobe's clock and just after it), and a stretch with dv
-high too short for a word. Each stretch with dv high is checked against the reference run on
-that stretch alone. The reset test (Icarus) starts with every register, clk and dv unknown,
-holds bs unknown whenever dv is low, makes the clock unknown during a drop of dv, and fails on
-any unknown output once dv has been low. The PCM's SNDR is read from the last 1024 words of the tone record and compared
-with the bitstream's own over its last 2^16 bits, which those words span.
+strobed word with the reference. The record holds the model's -6 dBFS tone at tt for 2^16 + 2^11
+clocks (`tests/cases/dec_tone.bits`), a stretch of 1024 ones and 1024 zeros inside a tone, six
+drops of dv for 1 to 5 clocks at clocks 0, 8, 40, 24, 52 and 53 of a word's 64 (among them
+mid-accumulation, on the strobe's clock and just after it), and a stretch with dv high too short
+for a word. Each stretch with dv high is checked against the reference run on that stretch
+alone. The reset test (Icarus) starts with every register, clk and dv unknown, holds bs unknown
+whenever dv is low, makes the clock unknown during a drop of dv, and fails on any unknown output
+once dv has been low. The PCM's SNDR is read from the last 1024 words of the tone record and
+compared with the bitstream's own over its last 2^16 bits, which those words span.
 
 The results, from `signoff sim signoff/bomaz.toml dec` at commit 094fbe1 (11.7
 processor-seconds, Verilator's build included), are given below.
@@ -381,7 +381,7 @@ The FIR's multiplier (22 by 16 bits) takes about 23 000 um2, the difference betw
 synthesised with and without it (Yosys, typical Liberty), and the delay line's 396 flops with
 their 396 enable multiplexers about 26 600 um2.
 
-The power at typical (1.2 V, 25 C Liberty, the routed netlist and its parasitics) is 795 uW.
-It is a vectorless estimate: bs toggles on half the clocks and dv is held, and OpenSTA
-propagates that activity through the logic rather than simulating it. The flow's own report, with its default activity, gives 605 uW
-at slow and 924 uW at fast.
+The power at typical (1.2 V, 25 C Liberty, the routed netlist and its parasitics) is 795 uW. It
+is a vectorless estimate: bs toggles on half the clocks and dv is held, and OpenSTA propagates
+that activity through the logic rather than simulating it. The flow's own report, with its
+default activity, gives 605 uW at slow and 924 uW at fast.
