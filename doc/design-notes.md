@@ -561,6 +561,34 @@ extracted cell. The model (the next step of work) must carry it.
     by 0.08 to 0.58 mV and the step by up to 17 uV, as large as the bend row's limit, and the
     model's SNDR by -0.32 dB (`signoff sim` at commit 4e1260f with the deck changed, against the
     same bench on the committed deck). The deck keeps two reset clocks.
+89. **Every stop on 'ibias' was a NaN in the whole solution.** The failing deck of failure 78
+    (agreement at -0.5 FS, slow, KLU) stopped at 6.45121 us again; `show all` after the stop
+    gave NaN for the current of every device. The node list of these decks begins with the
+    sources' nodes and the reference's, and ibias is the first node that no source holds, so
+    ngspice's convergence test named it first. With every node held by a source at its value at
+    the last accepted time point, one operating point evaluated every device to a finite value.
+    At that instant the clock generator's non-overlap delay was switching (f2b at 0.565 V rising
+    0.21 V/ns, f2 starting to fall, the NOR3 stack node below it at 0.47 V) with 0.6 ns steps.
+    Cause, as far as it was found: ngspice evaluates the kit's compiled MOS models at the last
+    Newton iterate and, after a failed time point, starts the smaller step from that iterate, so a
+    NaN never leaves the solution (its transient loop and its loader for compiled models, read in
+    ngspice's source). Which device gave the first bad iterate is not known. Fix: long runs
+    leave a checkpoint every 256 clocks and resume from it on the other solver (section 9.1).
+
+### 4.12 Decimation filter
+
+90. **The reset test raced its own stimulus.** Four checks failed 1 ns after a rising edge with
+    dv low and the PCM word not yet cleared. The test moved dv 1 ns after the edge, the same
+    instant as its check. Fix: the reset test moves dv 2 ns after the edge.
+91. **Detailed routing took most of the filter's flow.** The first run, with the stock
+    speed-oriented synthesis (6871 cells, 97 000 um2, 66 % of a 380 um core), needed four
+    routing passes: 7 min 47 s of 10 min 8 s, 1106 processor-seconds. Fix: ABC_AREA = 1 (5915
+    cells, 86 034 um2) and a 430 um core at 50 %. Routing then took 3 min 46 s and the flow 589
+    processor-seconds (`signoff sim` at commit 50c5b29).
+92. **The clock tree's dummy loads left drivers without parasitics.** The timing script stopped
+    on 39 unannotated drivers (clkload0 to clkload38), whose outputs drive no net. Fix: CTS_ARGS
+    with -dont_use_dummy_load and otherwise the stock arguments. The check that every driver is
+    annotated stays as strict as the sequencer's.
 
 ## 5. Planted faults
 
@@ -994,11 +1022,25 @@ and of the agreement at a2b48c9, the pd pulse and overload at a39f0a4).
 
 Neither solver is free of these stops. Each falls at one instant of one trajectory, which the
 same deck reaches again on every rerun and which any small change of the circuit, the
-tolerances or the solver moves past. A hundred Newton iterations a time point do not pass it,
-so the solver finds no solution there at any step. The cause is not found, and R21 stays open.
-The spectrum, pdpulse and overload benches run the core on Sparse and, when a record stops with
-'timestep too small', run it again from the start on KLU (spice.run_recorded). The
-sign-off's benches keep KLU: none of their runs stopped in this work.
+tolerances or the solver moves past. Failure 89 gives what was then found on the failing deck
+of failure 78. The pin is not the cause: ngspice names the first node in its list that fails
+its convergence test, and at the stop every node of the core is NaN. ibias is the first node of
+these decks that no source holds, so every stop named it. The kit's MOS models are compiled
+Verilog-A, which ngspice evaluates at the last Newton iterate. After a failed time point
+ngspice cuts the step and starts again from that iterate, so an iterate that holds a NaN is
+never left, whatever the step or the number of iterations. What produced the first failed
+iterate was not found.
+
+Long runs therefore resume. Each piece of a long run (256 clocks) ends a quarter clock before a
+rising edge and leaves a checkpoint, every node's voltage at that time point (ngspice's
+wrnodev, six digits) and the time itself. A run that stops starts again from its last
+checkpoint on the other solver: its PULSE, SIN and PWL sources and its end move earlier by the
+checkpoint's time, and every node that no source drives is held at its recorded voltage for
+the operating point. The records join at the checkpoint (spice.run_recorded, for the spectrum,
+pdpulse and overload benches, KLU first). On the failing deck a run resumed from a checkpoint
+two clocks before the stop matched the uninterrupted run within 1.5 uV on x1 and x2 at the end
+of every phase, and ran past the stop to its end (section 9.2 gives the slow spectrum). The
+sign-off's benches keep KLU and run whole: none of their runs stopped in this work.
 
 ### 9.2 The transistor spectra
 
