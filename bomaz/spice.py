@@ -178,9 +178,18 @@ def earlier(value, t0):
 def shifted(text, t0):
     """A deck's text with every PULSE, SIN and PWL source, and the transient's end, moved t0
     seconds earlier, so that a run from time zero continues one that reached t0. ngspice takes
-    negative delays and PWL times, so waveforms already under way start at their phase."""
-    out = []
+    negative delays and PWL times, so waveforms already under way start at their phase.
+    Continuation lines are joined first."""
+    joined = []
     for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        if re.match(r"^\s*[VI]\S*\s.*\b(PULSE|SIN|PWL)\b", line, re.I) and not SOURCE.match(line):
+            raise SpiceError(f"'{line.strip()}' cannot be resumed")
         m = SOURCE.match(line)
         if m:
             kind, args = m.group(2).lower(), arguments(m.group(3))

@@ -88,6 +88,13 @@ def test_sources_and_the_transient_move_earlier():
     assert lines[5] == ".tran 2n {(nclk*tclk) - 5e-06} 0 2n"
 
 
+def test_a_continued_source_moves_whole():
+    text = "t\nVpd pd 0 PWL(0 1 {tpd} 1 {tpd + 1n} 0\n+ {tup} 0 {tup + 1n} 1)\n"
+    lines = spice.shifted(text, 2e-06).splitlines()
+    assert lines[1] == ("Vpd pd 0 PWL({(0) - 2e-06} 1 {(tpd) - 2e-06} 1 {(tpd + 1n) - 2e-06} 0 "
+                        "{(tup) - 2e-06} 0 {(tup + 1n) - 2e-06} 1)")
+
+
 def test_a_source_with_no_delay_cannot_be_resumed():
     with pytest.raises(spice.SpiceError):
         spice.shifted("t\nV2 b 0 SIN(0.5 0.1 1k)\n", 1e-6)
