@@ -1037,10 +1037,17 @@ wrnodev, six digits) and the time itself. A run that stops starts again from its
 checkpoint on the other solver: its PULSE, SIN and PWL sources and its end move earlier by the
 checkpoint's time, and every node that no source drives is held at its recorded voltage for
 the operating point. The records join at the checkpoint (spice.run_recorded, for the spectrum,
-pdpulse and overload benches, KLU first). On the failing deck a run resumed from a checkpoint
-two clocks before the stop matched the uninterrupted run within 1.5 uV on x1 and x2 at the end
-of every phase, and ran past the stop to its end (section 9.2 gives the slow spectrum). The
-sign-off's benches keep KLU and run whole: none of their runs stopped in this work.
+pdpulse and overload benches, KLU first). Two checks on decks that had stopped:
+
+- The failing deck of failure 78, resumed by hand from a checkpoint 2.3 clocks before its stop,
+  matched the uninterrupted run within 1.5 uV on x1 and x2 at the end of every phase and ran to
+  its end.
+- The slow spectrum's deck of commit a2b48c9, rerun with a checkpoint written at its first piece
+  (which leaves the trajectory as it was), stopped again on Sparse at 74.1243 us, clock 379.
+  Resumed on KLU from the checkpoint at clock 256, it gave the same bit at all 124 clocks up to
+  the stop, with its clock edges within 0.15 ps, and ran on past it.
+
+The sign-off's benches keep KLU and run whole: none of their runs stopped in this work.
 
 ### 9.2 The transistor spectra
 
