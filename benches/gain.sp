@@ -1,4 +1,4 @@
-Bomaz gain: both inverters' gain, linear range, current and gm
+Bomaz gain: both inverters' gain, linear range, current, gm and input margins
 * ------------------------------------------------------------------------------------------
 * gain.sp   Inverters' gain, range, current, gm and input margins
 * ------------------------------------------------------------------------------------------

@@ -19,10 +19,10 @@ XMPn   vbn    pg     vdda   vdda   sg13_lv_pmos w=1u    l=2u
 XMPp   vbp    pg     vdda   vdda   sg13_lv_pmos w=1u    l=2u
 
 * cascode gates, one NMOS diode each
-* Both are ground-referenced: the inputs' trip point sits near 0.52 V at every corner, and a
-* diode's fall of 0.1 V from slow to fast is what the cascodes need. vbn is placed for the N
-* inputs' drain room at tt (18 mV wide between the model's vdss and 0.245 V of swing), and for
-* the swing alone at slow and fast; vbp sits in the middle of the P side's wider window.
+* Ground-referenced: the trip point sits near 0.52 V at every corner, and a short diode's fall
+* of 0.1 V from slow to fast is what the N cascodes need. At tt vbn has a window of 22 mV
+* between the N inputs' vdss and 0.24 V of swing below the trip point; at slow and fast it is
+* placed for the swing alone. vbp sits inside the P side's window, 0.13 V wide at tt.
 XMNdn  vbn    vbn    vss    vss    sg13_lv_nmos w=0.7u  l=0.13u
 XMNdp  vbp    vbp    dp     vss    sg13_lv_nmos w=0.2u  l=1.5u
 XMNsp  dp     pdb    vss    vss    sg13_lv_nmos w=1u    l=0.13u

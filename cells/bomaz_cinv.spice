@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------------
 * Sizes are set, with their reasons, at each instance. No parameter is called ln: ngspice
 * reads that as its natural logarithm. ngi and ngc are the inputs' and cascodes' fingers, as
-* drawn: the kit's model is not the same for one 72 um finger as for six of 12 um.
+* drawn: the kit's model gives one 72 um finger another current than six of 12 um.
 
 .subckt bomaz_cinv in out vbn vbp vdd vss wni=1u lni=1u wpi=2u lpi=1u wnc=1u lnc=0.5u wpc=2u lpc=0.5u
 + ngi=1 ngc=1

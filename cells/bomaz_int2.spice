@@ -21,7 +21,7 @@ XCi   vg f2 cap_cmim w=11.55u l=11.55u
 
 * switches
 * auto-zero: summing node, small (int1's gain divides its offset)
-* 2 um, not 1 um: with the short N input the 1 um switch's pole left the auto-zero loop 57 deg.
+* 2 um, not 1 um: with the 0.13 um N input the 1 um switch's pole left the loop 57 deg at slow.
 Xsaz  vg x2 p2e p2eb vdda vss bomaz_tg wn=2u wp=2u
 * Ci2 switch on the late phase p1, so int2's loop stays closed while the comparator decides
 * at p1e's fall. It sits on the x2 side: its charge lands on f2, never on vg.
