@@ -15,10 +15,7 @@ Bomaz pm: both inverters' phase margins, integrating and auto-zero phases
 * KLU's operating point fails on this deck, and ngspice then falls back to a transient one that
 * the 1 GH inductors never let settle (x1 sat 38 mV off vg at slow, extracted). The deck uses
 * Sparse, and checks each operating point against the inductor loops below.
-* rshunt 10 GOhm: in p2 int1's x1-load plate is held only by leakage, and with int1's N inputs at
-* 0.13 um the tt operating point failed at the sign-off's 1 TOhm. The known-answer loop moved
-* from 63.435 to 63.442 deg.
-.option sparse rshunt=1e10
+.option sparse
 
 * supplies, references and input
 Vdda   vdda     0        {vdd}

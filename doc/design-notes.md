@@ -590,37 +590,6 @@ extracted cell. The model (the next step of work) must carry it.
     with -dont_use_dummy_load and otherwise the stock arguments. The check that every driver is
     annotated stays as strict as the sequencer's.
 
-### 4.13 The inverters' inputs (review finding R29)
-
-93. **A header source did not keep the inputs in saturation with the swing** (first attempt, a
-    development deck of one inverter with ideal biases set for 0.25 V of swing). At tt the N
-    input's margin was -0.104 V (-0.092 V without the header) and the gain 35.9 dB. Below the
-    trip point the output has about the N input's VGS less its vdss, less about 0.12 V for the
-    cascode. Capping the current lowers VGS, and the P input's gm no longer counts at DC. Fix:
-    N inputs at 0.13 um, whose halo raises VGS less vdss.
-94. **0.13 um N inputs on the old bias broke the swing at fast** (second attempt, schematic
-    int1). Margins at tt were +0.022 / +0.059 V, but at fast the swing fell to 0.210 / 0.238 V.
-    Fix: ground-referenced cascode biases (third attempt, commit 3bedd8f).
-95. **At fast no size keeps the N inputs in saturation with 0.24 V of swing.** With the third
-    attempt the margin stayed at -0.103 V (int1) and -0.085 V (int2), and int1's gain at 40.3 dB.
-    At ff, 85 C the inputs' VGS less vdss is under 0.36 V for any size that leaves int1 85 uS of
-    gm at slow. With ideal biases at every size swept the N margin at fast was -0.02 V at best
-    (only with the smallest inputs, which lose gm at slow) and the gain at most 50 dB. No fix in
-    this topology: the swing is kept and int1_gain, int1_n_saturation and int2_n_saturation
-    stand in signoff/pending.
-96. **The schematic's single 72 um cascode finger did not match the six drawn.** With the landed
-    sizes the schematic gave a trip point of 0.504 V, 8.96 uA and the P input in triode, against
-    0.554 V and 11.13 uA with six fingers, as the extracted cell does. The kit's model depends on
-    each finger's width. Fix: finger counts (ngi, ngc) in bomaz_cinv.
-97. **int2's auto-zero loop had 46 deg at slow** after the new inputs, with lower current, 2 um
-    cascodes and a 1 um auto-zero switch. Fix: 1 um cascodes and a 2 um switch, 69 deg.
-98. **The pm deck's tt operating point failed with the new int1 extracted.** In p2 the x1-load
-    plate floats, held only by leakage, at the sign-off's 1 TOhm. The deck converged under KLU
-    and at 10 GOhm. Fix: rshunt 10 GOhm in the pm deck, as the gain deck has; the known-answer
-    loop moved from 63.435 to 63.442 deg.
-99. **M2.b spacing at the 0.13 um input's gate riser.** Fix: the gate is contacted over the rail
-    strip.
-
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
