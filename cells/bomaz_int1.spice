@@ -7,14 +7,11 @@
 .subckt bomaz_int1 vdda vss vin cs x1 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 
 * cascode inverter
-* N input at the kit's shortest length: its halo raises the threshold, so at the trip point the
-* input keeps its drain room above the model's vdss with 0.24 V of output below, at tt and slow.
-* A 2 um input sat in triode at every corner. At fast no size does both; the swing is kept.
-* N and P together 11.5 uA at tt (13.9 uW). A wider N leaves no room at tt, a narrower one
-* too little gm at slow. P input 2 um: the P side has room to spare.
-* Three fingers of int2's own devices, so that the two trip points agree.
-* Cascodes L = 2 um in 6 and 12 um fingers, as drawn: low saturation voltage for the swing.
-Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=2.7u lni=0.13u wpi=4.8u lpi=2u wnc=36u lnc=2u wpc=72u lpc=2u ngi=3 ngc=6
+* L = 2 um inputs: ~11 uA at tt (14 uW share); P four times N, trip point near 0.55 V
+* L = 2 um cascodes, 20 times the inputs' width: low saturation voltage for the swing, and the
+* current that slews x1 in p2 at slow. At 12/24 um the cascode starved the input device (sn
+* near 80 mV), and p2 ended 12 mV of X1 short, bent with the step.
+Xinv  vgi x1 vbn vbp vdda vss bomaz_cinv wni=1.55u lni=2u wpi=6.2u lpi=2u wnc=36u lnc=2u wpc=72u lpc=2u
 
 * capacitor array, 0.25 pF units
 * One instance a unit, so that each draws its own mismatch; a1 = 2/8 exactly.

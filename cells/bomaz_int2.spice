@@ -7,10 +7,9 @@
 .subckt bomaz_int2 vdda vss x1 cs x2 vg vgi vbn vbp p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 
 * cascode inverter
-* one finger of each of int1's inputs, a third of its current (3.8 uA at tt)
-* Cascodes L = 1 um at int1's current density: at 2 um their capacitance left the auto-zero loop
-* 61 deg at slow. The N cascode is 1.5 times wider, to put its source where int1's sits.
-Xinv  vgi x2 vbn vbp vdda vss bomaz_cinv wni=0.9u lni=0.13u wpi=1.6u lpi=2u wnc=9u lnc=1u wpc=12u lpc=1u
+* a third of int1's widths at its lengths, ~3.5 uA at tt (5 uW share)
+* N input 0.6 um, not 0.5: the narrow device sat 20-40 mV above int1's trip point
+Xinv  vgi x2 vbn vbp vdda vss bomaz_cinv wni=0.6u lni=2u wpi=2u lpi=2u wnc=4u lnc=2u wpc=8u lpc=2u
 
 * capacitors, a2 = C2a/Ci2 = 0.5, b2 = C2b/Ci2 = 0.125, 25 fF unit 4 + 1 + 8
 * Half of the first sizing: C2a ties x1 to int2's summing node, whose p2 movement bent int1's
@@ -21,8 +20,7 @@ XCi   vg f2 cap_cmim w=11.55u l=11.55u
 
 * switches
 * auto-zero: summing node, small (int1's gain divides its offset)
-* 2 um, not 1 um: with the 0.13 um N input the 1 um switch's pole left the loop 57 deg at slow.
-Xsaz  vg x2 p2e p2eb vdda vss bomaz_tg wn=2u wp=2u
+Xsaz  vg x2 p2e p2eb vdda vss bomaz_tg wn=1u wp=1u
 * Ci2 switch on the late phase p1, so int2's loop stays closed while the comparator decides
 * at p1e's fall. It sits on the x2 side: its charge lands on f2, never on vg.
 Xsci  f2 x2 p1  p1b  vdda vss bomaz_tg wn=4u wp=4u

@@ -45,13 +45,13 @@ SWITCHES = [
 ]
 SWITCH_ROOM = 12.0           # the switches and six more small transistors
 
-# Cascode inverter: each column holds a PMOS over an NMOS, the inputs' fingers as int2's.
+# Cascode inverter: each column holds a PMOS over an NMOS of the same length.
 INVERTER = [
-    # name   row  left    gate   right  w     l     fingers
-    ('MP1', 'p', 'vdda', 'vgi', 'sp',  4.8,  2.0,  3),
-    ('MN1', 'n', 'vss',  'vgi', 'sn',  2.7,  0.13, 3),
-    ('MP2', 'p', 'sp',   'vbp', 'x1',  72.0, 2.0,  6),
-    ('MN2', 'n', 'sn',   'vbn', 'x1',  36.0, 2.0,  6),
+    # name   row  left    gate   right  w     l    fingers
+    ('MP1', 'p', 'vdda', 'vgi', 'sp',  6.2,  2.0, 1),
+    ('MN1', 'n', 'vss',  'vgi', 'sn',  1.55, 2.0, 1),
+    ('MP2', 'p', 'sp',   'vbp', 'x1',  72.0, 2.0, 6),
+    ('MN2', 'n', 'sn',   'vbn', 'x1',  36.0, 2.0, 6),
 ]
 
 # Tracks, bottom first. A P terminal drops to a track below an N terminal's in the same
@@ -271,17 +271,12 @@ def transistor(kind, w, l, x, nets, gate_far, fingers=1):
             attach(net, sx, channel_y[net])
 
     # fingers joined by a poly bar, contacted at the first
-    # Short fingers leave no Metal2 room between the gate's riser and the next strip's, so a
-    # short device whose first strip goes to a rail has its gate contact over that strip.
     side = far if gate_far else near
     out = (1 if p else -1) * (1 if gate_far else -1)
     for x1, x2 in poly:
         box('GatPoly', x + x1, side, x + x2, side + out * 0.6)
+    box('GatPoly', x + poly[0][0], side + out * 0.3, x + poly[-1][1], side + out * 0.6)
     gx = x + sum(poly[0]) / 2
-    if l < 0.5 and nets[0] in rail:
-        gx = x + sum(strips[0]) / 2
-    box('GatPoly', min(gx - 0.2, x + poly[0][0]), side + out * 0.3, x + poly[-1][1],
-        side + out * 0.6)
     via('GatPoly', 'Metal2', gx, side + out * 0.45)
     box('Metal1', gx - 0.15, side + out * 0.27, gx + 0.15, side + out * 0.63)   # M1.d area
     target = gate_y[nets[1]] if gate_far else channel_y[nets[1]]
@@ -298,13 +293,10 @@ for name, a, b, en, enb, wn, wp, ng in SWITCHES:
     transistor('pmos', wp, L_SWITCH, x, (a, enb, b), True, ng)
     x += right + COLUMN
 x = max(x, block_x + SWITCH_ROOM)
-column = 0
 for name, row, left, gate, right, w, l, ng in INVERTER:
     width = transistor('pmos' if row == 'p' else 'nmos', w, l, x, (left, gate, right), False, ng)
-    column = max(column, width)
     if row == 'n':
-        x += column + COLUMN
-        column = 0
+        x += width + COLUMN
 block_right = x
 
 # ---- wells and ties -----------------------------------------------------------------------
