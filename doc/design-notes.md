@@ -590,6 +590,48 @@ extracted cell. The model (the next step of work) must carry it.
     with -dont_use_dummy_load and otherwise the stock arguments. The check that every driver is
     annotated stays as strict as the sequencer's.
 
+### 4.13 The inverters' inputs (review finding R29), not landed
+
+The attempts below were made on the branch inv (last commit fd5cff9). The third was merged for a
+clean-clone CI run at commit 76e7c39 and taken back out (failure 100), so the landed circuit
+still has the inverters of section 6. The figures are the gain bench's with int1 extracted,
+against 43.73 / 57.84 / 38.53 dB of gain at tt / slow / fast before.
+
+93. **A header source did not keep the inputs in saturation with the swing** (first attempt, a
+    development deck of one inverter with ideal biases set for 0.25 V of swing). At tt the N
+    input's margin (drain room less the model's vdss) was -0.104 V (-0.092 V without the
+    header) and the gain 35.9 dB. Below the trip point the output has about the N input's VGS
+    less its vdss, less about 0.12 V for the cascode. Capping the current lowers VGS, and the P
+    input's gm no longer counts at DC.
+94. **0.13 um N inputs on the old bias broke the swing at fast** (second attempt, schematic
+    int1). The short device's halo raises VGS less vdss: the margins at tt were +0.022 / +0.059
+    V, but at fast the swing fell to 0.210 / 0.238 V.
+95. **At fast no size keeps the N inputs in saturation with 0.24 V of swing** (third attempt:
+    0.13 um N inputs, cascode gates from two ground-referenced NMOS diodes fed by a PMOS mirror,
+    int1 redrawn). The N margins were +0.008 / +0.123 / -0.103 V for int1 and +0.015 / +0.119
+    / -0.085 V for int2 at tt / slow / fast, int1's gain 52.30 / 58.26 / 40.25 dB. With ideal
+    biases at every size swept the N margin at fast was -0.02 V at best (only with inputs too
+    small for 85 uS of gm at slow) and the gain at most 50 dB.
+96. **The schematic's single 72 um cascode finger did not match the six drawn.** With the landed
+    sizes the schematic gave a trip point of 0.504 V, 8.96 uA and the P input in triode, against
+    0.554 V and 11.13 uA with six fingers, as the extracted cell does. The kit's model depends on
+    each finger's width. Fix, on the branch: finger counts in bomaz_cinv.
+97. **int2's auto-zero loop had 46 deg at slow** with the third attempt's inputs, lower current,
+    2 um cascodes and a 1 um auto-zero switch. Fix, on the branch: 1 um cascodes and a 2 um
+    switch, 69 deg.
+98. **The pm deck's tt operating point failed with the third attempt's int1 extracted.** In p2
+    the x1-load plate floats, held only by leakage, at the sign-off's 1 TOhm; the deck converged
+    under KLU and at 10 GOhm (the known-answer loop 63.442 deg against 63.435).
+99. **M2.b spacing at the 0.13 um input's gate riser.** Fix, on the branch: the gate is
+    contacted over the rail strip.
+100. **The third attempt failed the SNDR row at slow.** The clean-clone CI run at commit 76e7c39
+    gave the model 65.99 dB at slow against 68 dB, with distortion at -65.94 dBc: int1's bend
+    at slow rose from 0.0166 to 0.2793 mV, with gm at 87 uS against 102 uS before. The bias
+    rows rose to 1.52 mV (vbn) and 2.99 mV (vbp), and the planted bias fault no longer applied
+    to the new bias cell. Every other locked row held (offset -2.32 mV, power 25.8 uW, wake-up
+    27 clocks, phase margins 76.9 / 80.9 / 69.1 deg at worst). The merge was reverted; R29
+    stays open with the landed circuit.
+
 ## 5. Planted faults
 
 Two faults stand in the sign-off's configurations. In signoff/bomaz.toml the vbn stack's
