@@ -263,6 +263,18 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
      - Two channels cost 1.43 times one under KLU (4.72 against 3.29 s a clock) and 1.59 times
        under Sparse, 1.4 to 1.8 s a clock more, within the review's 2.5 to 4.5 s; the channel
        itself is not built (signoff/pending)
+   * - R29
+     - Both inverters' N inputs work in triode at tt and fast, capping int1's gain at 38.5 dB
+     - major
+     - Open. Three attempts (design notes, failures 93 to 100): a header source, 0.13 um N
+       inputs on the old bias, and 0.13 um N inputs with ground-referenced cascode biases and
+       int1 redrawn (branch inv)
+     - the gain bench with each input's margin printed (on the branch); `.ci/run` on a clean
+       clone of the third attempt at commit 76e7c39
+     - The third attempt put every input in saturation at tt and slow and raised int1's gain to
+       52.30 / 58.26 / 40.25 dB at tt / slow / fast, but the N inputs stay in triode at fast
+       (-0.103 V) and the model's SNDR fell to 65.99 dB at slow (int1's bend 0.279 mV), so it
+       was taken back out; the landed circuit keeps the inverters of the first cut
 
 2. Changes since the review
 ===========================
