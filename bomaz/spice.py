@@ -247,7 +247,7 @@ def run_all(jobs):
 # (design notes, failure 89), so a run that stops resumes from its last checkpoint on the other
 # solver, which takes it past the instant.
 LONG_RUN_SOLVERS = (".option klu", ".option sparse")
-LONG_RUN_ATTEMPTS = 8
+LONG_RUN_ATTEMPTS = 16
 
 
 def stitched(segments, path):
