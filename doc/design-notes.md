@@ -1087,7 +1087,8 @@ pdpulse and overload benches, KLU first). Two checks on decks that had stopped:
 - The slow spectrum's deck of commit a2b48c9, rerun with a checkpoint written at its first piece
   (which leaves the trajectory as it was), stopped again on Sparse at 74.1243 us, clock 379.
   Resumed on KLU from the checkpoint at clock 256, it gave the same bit at all 124 clocks up to
-  the stop, with its clock edges within 0.15 ps, and ran on past it.
+  the stop, with its clock edges within 0.15 ps, and ran on past it to 178.13 us (clock 912),
+  where it stopped on KLU in its turn. That run was made by hand and was not resumed again.
 
 The sign-off's benches keep KLU and run whole: none of their runs stopped in this work.
 
