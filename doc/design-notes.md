@@ -1139,6 +1139,7 @@ against an idle machine.
 | gain | 25 | 28 | 26 | 25 | 28 | 26 |
 | pm | 11 | 13 | 11 | 11 | 13 | 11 |
 | seq and seq_flow, once | 85 | | | 85 | | |
+| dec and dec_flow, once | - | | | 601 | | |
 | faults' reruns | 3799 | | | 232 | | |
 | int1.toml | 50 | | | 50 | | |
 
@@ -1146,6 +1147,10 @@ The faults' reruns are the rows that each fault reruns, at the bench's own figur
 the C2b fault reran the model bench at every corner (3644 s); now it reruns the loop bench (77 s).
 In all, the sign-off took at least 20 809 processor-seconds (347 processor-minutes) before, with
 the transfer bench at slow and fast not run here, and 11 705 s (195 processor-minutes) after.
+The decimation filter's benches came later (dec 11.7 s at commit 094fbe1, dec_flow 589 s at
+50c5b29, each `signoff sim` on a shared machine) and raise the total to 12 306 s (205
+processor-minutes) by this table; the clean-clone CI run in the README, which measures
+`.ci/run` as a whole, is the figure for the budget.
 The longest single ngspice run is now the modulator transient, 9.9 processor-minutes at fast;
 before it was the same transient at 22.5. The README gives the clean-clone CI run's own total,
 taken the same way around `.ci/run`.
