@@ -31,7 +31,7 @@ dec-bench:
 
 dec-flow:
 	@mkdir -p $(DEC_FLOW_DIR)
-	env -u SIGNOFF_DIR bash flow/dec/dec_flow.sh $(DEC_FLOW_DIR)
+	env -u SIGNOFF_DIR bash flow/block_flow.sh dec $(DEC_FLOW_DIR)
 
 # The quantised filter's response, and the PCM's spectrum from the bench's run.
 dec-plots:

@@ -87,7 +87,7 @@ seq-bench:
 
 seq-flow:
 	@mkdir -p $(SEQ_FLOW_DIR)
-	env -u SIGNOFF_DIR bash flow/seq/seq_flow.sh $(SEQ_FLOW_DIR)
+	env -u SIGNOFF_DIR bash flow/block_flow.sh seq $(SEQ_FLOW_DIR)
 
 seq-clean:
 	rm -rf $(SEQ_BUILD) $(SEQ_CELL)

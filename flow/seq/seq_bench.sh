@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------------------------
 set -euo pipefail
 
-source "$(dirname "${BASH_SOURCE[0]}")/run_folder.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/../run_folder.sh"
 
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 cells=("$stdcell/verilog/sg13g2_stdcell.v" "$stdcell/verilog/sg13g2_udp.v")

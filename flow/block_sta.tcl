@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------------------------------
-# seq_sta.tcl          Sequencer routed timing at one corner
+# block_sta.tcl        Logic block routed timing at one corner
 # ----------------------------------------------------------------------------------------------
-read_liberty $::env(SEQ_LIB)
-read_verilog $::env(SEQ_NETLIST)
-link_design  bomaz_seq
-read_spef    $::env(SEQ_SPEF)
-read_sdc     $::env(SEQ_SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] block_read.tcl]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 

@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------------------------------
-# dec_power.tcl        Decimation filter routed power at one corner, vectorless
+# power.tcl            Decimation filter routed power at one corner, vectorless
 # ----------------------------------------------------------------------------------------------
-read_liberty $::env(DEC_LIB)
-read_verilog $::env(DEC_NETLIST)
-link_design  bomaz_dec
-read_spef    $::env(DEC_SPEF)
-read_sdc     $::env(DEC_SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] .. block_read.tcl]
 
 # activity
 # A bitstream changes on about half its clocks; dv stays high while the filter converts. The

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------------------------
-# seq_route_checks.tcl  Sequencer antennas and unrouted nets
+# block_route_checks.tcl  Logic block antennas and unrouted nets
 # ----------------------------------------------------------------------------------------------
-read_db $::env(SEQ_ODB)
+read_db $::env(BLOCK_ODB)
 
 # antennas
 set antenna_nets [check_antennas]
