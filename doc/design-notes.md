@@ -590,14 +590,6 @@ extracted cell. The model (the next step of work) must carry it.
     with -dont_use_dummy_load and otherwise the stock arguments. The check that every driver is
     annotated stays as strict as the sequencer's.
 
-101. **The shared flow script first turned the sequencer's recovery and removal checks off.** The
-    sequencer and the filter now share one flow and timing script (flow/block_flow.sh). The
-    filter's own script had set OpenSTA's recovery and removal checks on; carried over as a
-    per-block switch, it set them off for the sequencer, whose worst setup slack at slow then
-    read 155.20 ns against 154.86 ns. OpenSTA has them on by default. Fix: the switch is gone,
-    and both blocks keep the default; the sequencer's slack is again 154.86 ns (`signoff sim` of
-    seq_flow).
-
 ### 4.13 The inverters' inputs (review finding R29), not landed
 
 The attempts below were made on the branch inv (last commit fd5cff9). The third was merged for a
@@ -639,6 +631,16 @@ against 43.73 / 57.84 / 38.53 dB of gain at tt / slow / fast before.
     to the new bias cell. Every other locked row held (offset -2.32 mV, power 25.8 uW, wake-up
     27 clocks, phase margins 76.9 / 80.9 / 69.1 deg at worst). The merge was reverted; R29
     stays open with the landed circuit.
+
+### 4.14 Logic flows
+
+101. **The shared flow script first turned the sequencer's recovery and removal checks off.** The
+    sequencer and the filter now share one flow and timing script (flow/block_flow.sh). The
+    filter's own script had set OpenSTA's recovery and removal checks on; carried over as a
+    per-block switch, it set them off for the sequencer, whose worst setup slack at slow then
+    read 155.20 ns against 154.86 ns. OpenSTA has them on by default. Fix: the switch is gone,
+    and both blocks keep the default; the sequencer's slack is again 154.86 ns (`signoff sim` of
+    seq_flow).
 
 ## 5. Planted faults
 
