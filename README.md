@@ -230,8 +230,9 @@ The folders hold the following.
 | `layout/` | the first integrator's klayout.db script and its picture |
 | `bomaz/` | product code: the sinc2 DC density, the SNDR and decimation script, the decimation filter's bit-exact reference, the behavioural model and its parameters from block runs, int1's per-clock transfer (schedule, bend, the model's table), reading a bench record into clocked bits |
 | `rtl/` | the wake-up sequencer and the decimation filter, with their self-checking testbenches and reset tests |
-| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed); the logic bench and the OpenROAD flow script with its design files |
-| `flow/dec/` | the decimation FIR's design script, the filter's bench and its OpenROAD flow script with its design files |
+| `flow/` | the logic blocks' shared OpenROAD flow, timing and route-check scripts |
+| `flow/seq/` | Yosys script and the generator of the sequencer's SPICE netlist (built, never committed); the logic bench and the flow's design files |
+| `flow/dec/` | the decimation FIR's design script, the filter's bench, the flow's design files and its power script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `crossings/` | the crossing corners' configuration, run by `make crossings` |
 | `spectrum/` | the transistor spectrum's configuration, run by `make spectrum` |
