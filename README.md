@@ -74,7 +74,9 @@ The macro's pins are listed below.
 ## 3. Results
 
 Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
-b97854f (2026-12-25), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml.
+76433e4 (2026-12-25), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml. The
+analog figures are the same as those of the earlier run at commit b97854f, since no cell and no
+analog bench has changed between them.
 The first integrator is simulated from its extracted layout (capacitance only) in every bench
 of both configurations; every other block is a schematic. The offset row takes 30 fixed-seed
 mismatch samples at each corner; no other row has mismatch. tt is 1.2 V, 27 C; slow is ss,
@@ -112,11 +114,11 @@ figures with their conditions.
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
 | Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
-| Decimation filter's bench, failures (0) | RTL in Icarus and Verilator against its reference, reset test (signoff sim at commit 094fbe1) | 0 | | | met |
-| Decimation filter's PCM SNDR less the bitstream's, 1024 words of a -6 dBFS tone (project row, within +-0.5 dB) | dec bench, model bitstream at tt (signoff sim at commit 094fbe1) | -0.01 dB (76.00 against 76.01 dB) | | | met |
-| Decimation filter's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA (signoff sim at commit 50c5b29) | 69.72 / 0.313 ns (slow), 74.47 / 0.093 ns (fast) | | | met |
-| Decimation filter's routing, DRC and antenna violations (0) | OpenROAD flow (signoff sim at commit 50c5b29) | 0 | | | met |
-| Decimation filter's area and power | OpenROAD flow (signoff sim at commit 50c5b29) | die 470 um x 466 um, 6155 cells, 91 849 um2; 795 uW at tt, vectorless | | | printed |
+| Decimation filter's bench, failures (0) | RTL in Icarus and Verilator against its reference, reset test | 0 | | | met |
+| Decimation filter's PCM SNDR less the bitstream's, 1024 words of a -6 dBFS tone (project row, within +-0.5 dB) | dec bench, model bitstream at tt | -0.01 dB (76.00 against 76.01 dB) | | | met |
+| Decimation filter's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 69.72 / 0.313 ns (slow), 74.47 / 0.093 ns (fast) | | | met |
+| Decimation filter's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |
+| Decimation filter's area and power | OpenROAD flow (area from `signoff sim` at commit 50c5b29) | die 470 um x 466 um, 6155 cells, 91 849 um2; 795 uW at tt, vectorless | | | printed |
 | bomaz_int1 DRC, LVS, extraction (int1.toml) | layout | pass | | | met |
 | bomaz_int1 area | layout | 14 141 um2 | | | printed |
 | Macro area | estimate from the cells' devices and capacitors | about 25 500 um2 | | | printed |
@@ -140,14 +142,10 @@ column says. In that run bomaz.toml's rows ended OPEN, with int1's bend row, the
 and the parts not built yet in signoff/pending, and int1.toml ended SIGNOFF PASS. These planted
 faults were caught: a long triode device in the bias fails int1_swing_low, C2b copied at C2a's
 size fails loop_sndr, the pm deck's known-answer loop turned round fails pm_known_answer, dv one
-clock early fails the sequencer's bench, the SNDR script's three slips fail its tests, and an
-unwired Ci1 unit fails LVS. The decimation filter's rows and its two faults (the FIR's
-coefficient address one tap ahead, which fails the filter's bench, and a CIC stage dropped from
-its reference, which fails the reference's tests) were added after that run; their figures come
-from the runs named in the table. Both faults were caught on patched copies of the project, by
-`signoff sim` of the filter's bench and by the reference's tests, but not yet by the sign-off's
-own fault check, which reruns every row first. The pm deck's old sign slip is a listed miss
-(failure 79). The SNDR's inverter-noise term is an estimate from `.noise` (datasheet, section
+clock early fails the sequencer's bench, the SNDR script's three slips fail its tests, an
+unwired Ci1 unit fails LVS, the FIR's coefficient address one tap ahead fails the filter's
+bench, and a CIC stage dropped from its reference fails the reference's tests. The pm deck's
+old sign slip is a listed miss (failure 79). The SNDR's inverter-noise term is an estimate from `.noise` (datasheet, section
 8).
 
 ![bomaz_int1 as drawn](doc/bomaz_int1_layout.png)
@@ -207,17 +205,17 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
-`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores, otherwise
-idle), from a clean clone at commit 424dafe, it was green in 1329 s and took 9883
-processor-seconds (165 processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`).
-signoff/bomaz.toml's rows took 1243 s and its seven faults 67 s; signoff/int1.toml ran beside it
-in under a minute. The run at commit b97854f, whose figures section 3 gives, was green in 1782 s
-and 169 processor-minutes with two transistor spectra sharing the machine for its first 20
-minutes; the commits between them change documents and comments only. The
-longest single ngspice run is the whole-macro transient at fast, 9.9 processor-minutes on a
-loaded machine. The design notes (section 9.3) give every bench's processor time at each corner
-before and after the cuts of review findings R20 and R24: 347 processor-minutes at least before,
-195 after, measured bench by bench on a loaded machine. Long runs are make targets outside CI.
+`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
+clean clone at commit 76433e4, it was green in 1535 s and took 10 241 processor-seconds (171
+processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`), with the slow transistor
+spectrum holding one core throughout. signoff/bomaz.toml's rows took 1450 s and its nine faults
+63 s; signoff/int1.toml ran beside it in under a minute. The earlier run at commit 424dafe, on
+an otherwise idle machine and before the decimation filter, was green in 1329 s and 165
+processor-minutes. The longest single ngspice run is the whole-macro transient at fast, 9.9
+processor-minutes on a loaded machine. The design notes (section 9.3) give every bench's
+processor time at each corner before and after the cuts of review findings R20 and R24: 347
+processor-minutes at least before, 195 after, measured bench by bench on a loaded machine (205
+with the filter's benches). Long runs are make targets outside CI.
 
 ## 6. Repository
 
