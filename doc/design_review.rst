@@ -175,7 +175,7 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        mid-record)
      - 0 failures in 77 878 clocks; a run of ones reads 8 388 607, no wrap; PCM 76.00 dB
        against the bitstream's 76.01 dB over the same 2^16 clocks (signoff sim at commit
-       094fbe1): met
+       094fbe1, the same in `.ci/run` on a clean clone at commit 76433e4): met
    * - R19
      - The second channel's single-ended mode reads a full-scale offset
      - major
