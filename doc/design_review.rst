@@ -195,19 +195,20 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
    * - R21
      - Long runs of the core stop on the ibias pin and on the benches' mirror
      - major
-     - The pin lands on the reference diode, the pd switch in the common source of the diode and
-       its mirror; the benches' mirror gate buffered, 50 fF on the pin; long runs rewrite their
-       record as they go, run on Sparse and again on KLU where Sparse stops
-     - KLU against Sparse on the failing decks and one deck of each kind; `make spectrum`,
-       `make pdpulse`, `make overload` (design notes, sections 9.1, 9.2 and 9.8)
-     - Neither solver is free of the stops: the failure-78 deck stops under KLU and runs on
-       Sparse, the slow spectrum stopped on ibias under Sparse (clock 379), KLU (721) and the
-       trapezoidal method (1621), the whole macro's operating point at slow fails under Sparse
-       and converges under KLU. Each stop is one instant of one trajectory that a hundred
-       Newton iterations do not pass and any small change moves past (failure 80). `make spectrum` finished at
-       tt and fast (design notes, section 9.2), `make pdpulse` at tt, slow (on KLU after Sparse
-       failed) and fast, `make overload` at every corner; the slow spectrum has not finished.
-       Open, pending (spectrum_r16, longruns_r21)
+     - Cause, as far as found (design notes, failure 89): at each stop the whole solution is NaN,
+       and ibias is only the first node in ngspice's list that no source holds; ngspice restarts
+       a failed time point from the failed iterate, which its compiled MOS models read with no
+       predictor, so a NaN is never left. Fix: every long run leaves a checkpoint each 256
+       clocks and resumes from the last one on the other solver, its sources moved to the
+       checkpoint's time (spice.run_recorded, KLU first)
+     - the failing decks of failure 78 and of the slow spectrum at commit a2b48c9, resumed from
+       a checkpoint; `make spectrum` at slow; `make pdpulse`, `make overload` (design notes,
+       sections 9.1, 9.2 and 9.8)
+     - The a2b48c9 slow deck, rerun, stopped again at clock 379; resumed from clock 256 it gave
+       the same 124 bits up to the stop and ran past it. The slow spectrum at commit baa68ad
+       stopped once (clock 2798), resumed from clock 2560 and ran to its end (76.69 dB). Which
+       device gives the first bad iterate is not known. Fixed for long runs; the sign-off's
+       benches run whole and none of their runs stopped
    * - R22
      - vbp and vbn are kicked at every phase edge
      - major
@@ -251,7 +252,9 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        clocks at slow and 0.000 mV on 248, and are in the circuit from commit 8f5735f. The slow
        transistor spectrum on that commit stopped at clock 1228 (R21); its 1152 bits, read by a
        development script, sit inside the model's spread on the same clocks with H2 -87.3 dBc.
-       The 4096-bit spectra are still to run: open, pending (sndr_slow_r25)
+       The project's 4096-bit slow spectrum (commit baa68ad) gives H2 -82.0 dBc against the
+       model's -83.9 dBc, so the mend holds, but 76.69 dB against the model's 80.78 to 83.67 dB,
+       with H3 13 dB above the model's: open, pending (sndr_slow_r25, spectrum_r16)
 
    * - R27
      - A parked channel is not free in ngspice

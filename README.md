@@ -12,10 +12,9 @@ and the first integrator is drawn, DRC- and LVS-clean, and simulated from its ex
 behavioural model with its parameters from block simulations at each corner, among them int1's
 measured per-clock transfer, carries the SNDR row, and agrees with the transistors on the DC
 density. A transistor spectrum checks it outside CI (`make spectrum`): at tt the transistors lie
-inside the model's spread, at fast 2.7 dB below it, and at slow the record has not yet run to
-its end (section 3). The wake-up sequencer goes through the kit's stock OpenROAD flow, and so
-does the decimation filter that turns the bitstream into 24-bit PCM at 80 kS/s, bit-exact to its
-Python reference. The datasheet is `doc/datasheet.md`; what is not met is listed in
+inside the model's spread, and at slow and fast 4.1 and 2.7 dB below it (section 3). The
+wake-up sequencer goes through the kit's stock OpenROAD flow, and so does the decimation filter
+that turns the bitstream into 24-bit PCM at 80 kS/s, bit-exact to its Python reference. The datasheet is `doc/datasheet.md`; what is not met is listed in
 `signoff/pending`.
 
 ## 1. Block diagram
@@ -128,13 +127,12 @@ as transistors, so its active power leaves out the sequencer's flops and inner g
 share, taken from the transistor netlist, is printed beside it (design notes, section 9.5). The
 powerdown bench keeps the whole transistor netlist.
 
-The transistor spectrum (`make spectrum`, commit a2b48c9, 4096 bits of a -6 dBFS tone, noise-free)
-gave 79.71 dB at tt, inside the model's 77.74 to 83.39 dB on the same record, and 73.81 dB at
-fast (H2 -77.1 dBc), 2.7 dB below the model's 76.55 to 79.81 dB. At slow the record stopped on
-the ibias pin under Sparse, KLU and the trapezoidal method alike (R21), so the slow SNDR still
-rests on the model; the design review's held-out spectrum of the mended core lay inside the
-model's spread at every corner. Both stand in signoff/pending (spectrum_r16, sndr_slow_r25,
-longruns_r21; design notes, sections 9.1 and 9.2).
+The transistor spectrum (`make spectrum`, 4096 bits of a -6 dBFS tone, noise-free; tt and fast
+at commit a2b48c9, slow at baa68ad) gave 79.71 dB at tt, inside the model's 77.74 to 83.39 dB on
+the same record, 76.69 dB at slow (H2 -82.0 dBc, H3 -85.6 dBc), 4.1 dB below the model's 80.78
+to 83.67 dB, and 73.81 dB at fast (H2 -77.1 dBc), 2.7 dB below the model's 76.55 to 79.81 dB.
+The slow record stopped once and resumed from its checkpoint (R21). Both shortfalls stand in
+signoff/pending (spectrum_r16, sndr_slow_r25; design notes, sections 9.1 and 9.2).
 
 The sign-off prints "met on the schematic" for every row of signoff/bomaz.toml, a configuration
 of kind models; bomaz_int1 in it is nevertheless simulated from its extraction, as the From

@@ -204,21 +204,19 @@ runs the same clocks from the same reset at the same corner.
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
 core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
 model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. The table gives the run at
-commit a2b48c9.
+band to bin 16), at the transistors' tone phase and at eight others. The table gives the runs at
+commit a2b48c9 (tt, fast) and baa68ad (slow).
 
 | Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
 |---|---|---|---|---|
 | tt | 79.71 dB | -81.7 / -90.8 dBc | 80.72 dB | 77.74 to 83.39 dB |
-| slow | not finished | | | |
+| slow | 76.69 dB | -82.0 / -85.6 dBc | 81.68 dB | 80.78 to 83.67 dB |
 | fast | 73.81 dB | -77.1 / -81.6 dBc | 77.33 dB | 76.55 to 79.81 dB |
 
-At tt the transistors lie inside the model's spread. At fast they fall 2.7 dB below it, with
-more second and third harmonic than the model carries, so the fast SNDR row holds on the model
-with less margin than it shows. At slow the record stopped on the ibias pin under both solvers
-(design notes, sections 9.1 and 9.2). The slow row rests on the model and on the design review's
-held-out spectrum of the mended core (81.36 dB, H2 -83.8 dBc, inside the model's 78.51 to
-83.76 dB); the project's own slow spectrum is still open.
+At tt the transistors lie inside the model's spread. At slow they fall 4.1 dB below it and at
+fast 2.7 dB, with more third harmonic than the model carries (and at fast more second), so the
+slow and fast SNDR rows hold on the model with less margin than it shows. The second harmonic
+at slow is within 2 dB of the model's, as the mend of the design review's finding R25 intended.
 
 The SNDR rises with the input up to -5 dBFS, the sweep's last step below full scale. At 0 dBFS
 the loop overloads (about 52 dB), so the overload point lies between -5 and 0 dBFS; the sweep's

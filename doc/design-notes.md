@@ -1104,25 +1104,29 @@ The sign-off's benches keep KLU and run whole: none of their runs stopped in thi
 
 ### 9.2 The transistor spectra
 
-`make spectrum` ran at commit a2b48c9 (Sparse): the analog core (int1 extracted, every other
-leaf a schematic, no noise) for 4096 clocks of a -6 dBFS tone at 3.75 kHz after reset, beside
-the model on the same record and window at the transistors' tone phase and eight others.
+`make spectrum` ran the analog core (int1 extracted, every other leaf a schematic, no noise) for
+4096 clocks of a -6 dBFS tone at 3.75 kHz after reset, beside the model on the same record and
+window at the transistors' tone phase and eight others. tt and fast ran at commit a2b48c9 on
+Sparse. slow ran at commit baa68ad on KLU: the run stopped at 546.49 us (clock 2798) and resumed
+on Sparse from its checkpoint at clock 2560 (section 9.1), 10 785 processor-seconds in all.
 
 | Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
 |---|---|---|---|---|
 | tt | 79.71 dB | -81.7 / -90.8 dBc | 80.72 dB (H2 -86.3 dBc) | 77.74 to 83.39 dB |
-| slow | stopped at clock 379 ('timestep too small', ibias) | | | |
+| slow | 76.69 dB | -82.0 / -85.6 dBc | 81.68 dB (H2 -83.9, H3 -98.8 dBc) | 80.78 to 83.67 dB |
 | fast | 73.81 dB | -77.1 / -81.6 dBc | 77.33 dB (H2 -79.6 dBc) | 76.55 to 79.81 dB |
 
-At tt the transistors lie inside the model's spread, 1 dB below it at the same phase. At fast
-they fall 2.7 dB below the lowest of the model's nine phases and 3.5 dB below the same phase,
-with H2 2.5 dB and H3 7.8 dB above the model's; the row's 68 dB still holds by 5.8 dB on this
-noise-free short record. The review's held-out fast record (a higher level) lay inside the
-model's spread, so the shortfall may depend on the level; the model takes int1's static curve
-and measured transfer at fast, where int1's inputs work in triode and its gain is 38.5 dB (R29).
-It stands in signoff/pending. The slow record stopped three times on ibias (section 9.1, failure
-80), so slow has no finished spectrum. The tt and fast records ran from 14:42 to about 18:00 on
-a shared machine, one core each.
+At tt the transistors lie inside the model's spread, 1 dB below it at the same phase. At slow
+and fast they fall below the lowest of the model's nine phases, by 4.1 and 2.7 dB. At slow the
+second harmonic is within 2 dB of the model's, so R25's mend holds on the project's own record,
+but the third harmonic stands 13 dB above the model's and the rest of the in-band error about
+7 dB above it. At fast both harmonics are above the model's (H2 by 2.5 dB, H3 by 7.8 dB). The
+row's 68 dB still holds by 8.7 dB at slow and 5.8 dB at fast on these noise-free short records,
+but the model is optimistic at slow and fast by at least those shortfalls. The model takes
+int1's static curve and its measured transfer, where int1's N inputs work in triode at tt and
+fast (R29); what it misses at slow is not known. The slow record's two halves of 2048 bits show the same
+error (the power in the band's bins 6 to 8, Hann window, -53.3 and -53.4 dB of the whole
+band's), so the resume at clock 2560 did not add to it. Both shortfalls stand in signoff/pending.
 
 ### 9.3 Where the time goes
 
