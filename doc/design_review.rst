@@ -154,9 +154,9 @@ the later run at commit 077aa0c. tt, slow and fast are the locked corners.
        settling in p2. Worst bend over the tone's levels 2.05 mV (first cut, slow) down to
        0.048 / 0.032 / 0.050 mV (tt / slow / fast) against the project row's 0.017 mV: missed,
        pending after three recorded attempts. The model carries it: sndr_db 76.47 / 77.53 /
-       74.51, harmonics -83.1 / -83.2 / -80.7 dBc. The transistor spectrum did not
-       finish (slow stopped at clock 2257 on the benches' reference node; tt and fast stopped
-       for time): pending
+       74.51, harmonics -83.1 / -83.2 / -80.7 dBc. The transistor spectra (`make spectrum`,
+       commits a2b48c9 and baa68ad) lie inside the model's spread at tt and 4.1 and 2.7 dB below
+       it at slow and fast: pending (spectrum_r16)
    * - R17
      - The linear range misses at the hot low-supply crossings
      - major
