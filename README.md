@@ -73,7 +73,7 @@ The macro's pins are listed below.
 ## 3. Results
 
 Every figure below is from one run: `make test` inside `.ci/run` on a clean clone at commit
-76433e4 (2026-12-25), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml. The
+bdcdd23 (2026-12-25), which runs `signoff run` on signoff/bomaz.toml and signoff/int1.toml. The
 analog figures are the same as those of the earlier run at commit b97854f, since no cell and no
 analog bench has changed between them.
 The first integrator is simulated from its extracted layout (capacitance only) in every bench
@@ -203,13 +203,12 @@ off.** SIGNOFF OPEN means every failing item is on the pending list (`signoff/pe
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 `.ci/run` installs the Debian and Python packages, checks that the tools are there, runs
-`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores), from a
-clean clone at commit 76433e4, it was green in 1535 s and took 10 241 processor-seconds (171
-processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`), with the slow transistor
-spectrum holding one core throughout. signoff/bomaz.toml's rows took 1450 s and its nine faults
-63 s; signoff/int1.toml ran beside it in under a minute. The earlier run at commit 424dafe, on
-an otherwise idle machine and before the decimation filter, was green in 1329 s and 165
-processor-minutes. The longest single ngspice run is the whole-macro transient at fast, 9.9
+`make test` with an empty HOME and prints `signoff/pending`. On this machine (8 cores, otherwise
+idle), from a clean clone at commit bdcdd23, it was green in 1382 s and took 10 494
+processor-seconds (175 processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`).
+signoff/bomaz.toml's rows took 1298 s and its nine faults 64 s; signoff/int1.toml ran beside it
+in under a minute. The run at commit 76433e4, with the slow transistor spectrum holding one core,
+was green in 1535 s and 171 processor-minutes. The longest single ngspice run is the whole-macro transient at fast, 9.9
 processor-minutes on a loaded machine. The design notes (section 9.3) give every bench's
 processor time at each corner before and after the cuts of review findings R20 and R24: 347
 processor-minutes at least before, 195 after, measured bench by bench on a loaded machine (205
