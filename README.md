@@ -208,11 +208,11 @@ idle), from a clean clone at commit bdcdd23, it was green in 1382 s and took 10 
 processor-seconds (175 processor-minutes, user and system, as `/usr/bin/time` saw `.ci/run`).
 signoff/bomaz.toml's rows took 1298 s and its nine faults 64 s; signoff/int1.toml ran beside it
 in under a minute. The run at commit 76433e4, with the slow transistor spectrum holding one core,
-was green in 1535 s and 171 processor-minutes. The longest single ngspice run is the whole-macro transient at fast, 9.9
-processor-minutes on a loaded machine. The design notes (section 9.3) give every bench's
-processor time at each corner before and after the cuts of review findings R20 and R24: 347
-processor-minutes at least before, 195 after, measured bench by bench on a loaded machine (205
-with the filter's benches). Long runs are make targets outside CI.
+was green in 1535 s and 171 processor-minutes. The longest single ngspice run is the
+whole-macro transient at fast, 9.9 processor-minutes on a loaded machine. The design notes
+(section 9.3) give every bench's processor time at each corner before and after the cuts of
+review findings R20 and R24: 347 processor-minutes at least before, 195 after, measured bench by
+bench on a loaded machine (205 with the filter's benches). Long runs are make targets outside CI.
 
 ## 6. Repository
 
