@@ -2,7 +2,6 @@
 # plot_dec.py          Decimation filter's response and PCM spectrum, plotted
 # ----------------------------------------------------------------------------------------------
 import argparse
-import json
 import os
 import sys
 
@@ -13,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_common import PlotError, load_json, save  # noqa: E402
 from bomaz import decimate  # noqa: E402
 from bomaz.sndr import FULL_SCALE_POWER  # noqa: E402
 
@@ -21,11 +22,6 @@ RIPPLE_DB   = 0.05
 STOP_DB     = -80.0
 FLOOR_DB    = -160.0
 FIGSIZE     = (6.4, 3.6)
-DPI         = 100
-
-
-class PlotError(Exception):
-    pass
 
 
 def plot_response(path):
@@ -57,22 +53,11 @@ def plot_response(path):
     right.set_ylabel("passband gain (dB)")
     right.grid(alpha=0.3)
     fig.suptitle("Decimation filter, quantised taps", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+    save(fig, path)
 
 
 def load(path):
-    try:
-        with open(path) as f:
-            data = json.load(f)
-    except OSError as err:
-        raise PlotError(f"{path}: {err.strerror}") from None
-    except json.JSONDecodeError as err:
-        raise PlotError(f"{path}: not JSON ({err})") from None
-    missing = [key for key in KEYS if key not in data]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
+    data = load_json(path, KEYS)
     if len(data["pcm_fs2"]) != len(data["bits_fs2"]):
         raise PlotError(f"{path}: the two spectra differ in length")
     return data
@@ -97,9 +82,7 @@ def plot_spectrum(data, path):
     ax.set_title("Model bitstream (tt, -6 dBFS) and the RTL's PCM, 78.125 Hz bins", fontsize=10)
     ax.legend(loc="upper right", fontsize=8)
     ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+    save(fig, path)
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@
 # plot_model.py        Model spectrum and SNDR against level, plotted
 # ----------------------------------------------------------------------------------------------
 import argparse
-import json
 import os
 import sys
 
@@ -13,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_common import PlotError, load_json, save  # noqa: E402
 from bomaz.density import RecordError  # noqa: E402
 from bomaz.sndr import BAND_HZ, FS_HZ, FULL_SCALE_POWER, bipolar, power_spectrum, sndr  # noqa: E402
 
@@ -23,11 +24,6 @@ LIMIT_DB   = 68.0                        # SNDR at -6 dBFS
 SNDR_MATCH = 0.01                        # dB, bits against the stored sndr_db
 FLOOR_DBFS = -140
 FIGSIZE    = (6.4, 4.0)
-DPI        = 100
-
-
-class PlotError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------------------------
@@ -38,16 +34,7 @@ def load(folder):
     results = {}
     for corner in CORNERS:
         path = os.path.join(folder, corner, "model_results.json")
-        try:
-            with open(path) as f:
-                data = json.load(f)
-        except OSError as err:
-            raise PlotError(f"{path}: {err.strerror}") from None
-        except json.JSONDecodeError as err:
-            raise PlotError(f"{path}: not JSON ({err})") from None
-        missing = [key for key in KEYS if key not in data]
-        if missing:
-            raise PlotError(f"{path}: no {', '.join(missing)}")
+        data = load_json(path, KEYS)
         sweep = np.array(data["sweep_dbfs_sndr_db"], dtype=float)
         if sweep.ndim != 2 or sweep.shape[1] != 2 or len(sweep) < 2 \
                 or not np.all(np.isfinite(sweep)):
@@ -91,9 +78,7 @@ def plot_spectrum(corner, freq, dbfs, sndr_db, path):
                  fontsize=10)
     ax.legend(loc="upper left", fontsize=8)
     ax.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+    save(fig, path)
 
 
 def plot_sndr_level(results, path):
@@ -109,9 +94,7 @@ def plot_sndr_level(results, path):
                  fontsize=10)
     ax.legend(loc="upper left", fontsize=8)
     ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+    save(fig, path)
 
 
 # ----------------------------------------------------------------------------------------------
