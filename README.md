@@ -127,9 +127,9 @@ as transistors, so its active power leaves out the sequencer's flops and inner g
 share, taken from the transistor netlist, is printed beside it (design notes, section 9.5). The
 powerdown bench keeps the whole transistor netlist.
 
-The transistor spectrum (`make spectrum`, 4096 bits of a -6 dBFS tone, noise-free; tt and fast
-at commit a2b48c9, slow at baa68ad) gave 79.71 dB at tt, inside the model's 77.74 to 83.39 dB on
-the same record, 76.69 dB at slow (H2 -82.0 dBc, H3 -85.6 dBc), 4.1 dB below the model's 80.78
+The transistor spectrum (`make spectrum`, the analog core with int1 extracted and every other
+block a schematic, 4096 bits of a -6 dBFS tone, noise-free; tt and fast at commit a2b48c9, slow
+at baa68ad) gave 79.71 dB at tt, inside the model's 77.74 to 83.39 dB on the same record, 76.69 dB at slow (H2 -82.0 dBc, H3 -85.6 dBc), 4.1 dB below the model's 80.78
 to 83.67 dB, and 73.81 dB at fast (H2 -77.1 dBc), 2.7 dB below the model's 76.55 to 79.81 dB.
 The slow record stopped once and resumed from its checkpoint (R21). Both shortfalls stand in
 signoff/pending (spectrum_r16, sndr_slow_r25; design notes, sections 9.1 and 9.2).

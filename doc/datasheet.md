@@ -202,9 +202,10 @@ the sequencer) runs from a reset released at the sequencer's timing for 136 cloc
 runs the same clocks from the same reset at the same corner.
 
 The model is also compared with a transistor spectrum outside CI (`make spectrum`): the analog
-core runs 4096 clocks of a -6 dBFS tone at 3.75 kHz (bin 3) after its reset, noise-free, and the
-model runs the same record, read with the same Hann window (the tone's three bins, DC's two,
-band to bin 16), at the transistors' tone phase and at eight others. The table gives the runs at
+core (int1 extracted, every other block a schematic) runs 4096 clocks of a -6 dBFS tone at
+3.75 kHz (bin 3) after its reset, noise-free, and the model runs the same record, read with the
+same Hann window (the tone's three bins, DC's two, band to bin 16), at the transistors' tone
+phase and at eight others. The table gives the runs at
 commit a2b48c9 (tt, fast) and baa68ad (slow).
 
 | Corner | Transistors | H2 / H3 | Model, same phase | Model, eight other phases |
