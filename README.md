@@ -66,7 +66,7 @@ The macro's pins are listed below.
 | vrefp, vrefn | input | vdda | References, vcm + 0.35 V and vcm - 0.35 V |
 | ibias | input | vdda | 1 uA reference current into the pin; the pin's branch opens in power-down |
 | clk | input | vddd | 5.12 MHz clock, 50 % duty cycle |
-| pd | input | vddd | Power-down, active high |
+| pd | input | vddd | Power-down, active high, asynchronous; high while the supplies ramp |
 | bs | output | vddd | Bitstream, 1 when vin is above vcm; changes after clk falls |
 | dv | output | vddd | Data valid; bs and dv are read at clk's rising edge |
 
@@ -98,7 +98,7 @@ figures with their conditions.
 | Active power while converting, the sequencer's flops left out (at most 50 uW, tt) | whole macro, int1 extracted, sequencer's RTL | 23.69 uW | 11.52 uW | 38.41 uW | met at tt (slow and fast printed only) |
 | The sequencer's flops and inner gates while converting | whole macro, transistors (development run, commit a2b48c9) | 0.93 uW | 0.60 uW | 2.47 uW | printed |
 | Power-down vdda current, reference running (at most 1 uA, fast) | whole macro, transistors | | | 0.026 uA | met |
-| First integrator residual offset, abs(mean) + 3 sigma of 30 samples (5 mV) | extracted int1, mismatch | 1.41 mV | 1.04 mV | 1.73 mV | met |
+| First integrator residual offset, abs(mean) + 3 sigma of 30 samples, vin at vrefp, decision held at 1, drift divided by the nominal a1 of 0.25 (5 mV) | extracted int1, mismatch | 1.41 mV | 1.04 mV | 1.73 mV | met |
 | First inverter phase margin, integrating phase, X1 = 0 and +-0.19 V (at least 60 deg) | extracted int1 | 77.6 to 78.1 | 77.7 to 79.0 | 78.9 to 79.6 | met |
 | Second inverter phase margin, integrating phase, X2 = 0 and +-0.18 V (at least 60 deg) | schematic, int1 extracted | 79.0 to 79.5 | 76.6 to 77.8 | 83.5 to 83.9 | met |
 | Auto-zero phase margin, int2 / int1 (at least 60 deg) | schematic, int1 extracted | 75.5 / 78.2 | 66.2 / 76.2 | 78.9 / 79.7 | met |
@@ -109,7 +109,7 @@ figures with their conditions.
 | First inverter linear range below / above its trip point (project rows, at least 0.24 V) | extracted int1 | 0.259 / 0.297 V | 0.249 / 0.303 V | 0.278 / 0.259 V | met |
 | Second inverter linear range below / above its trip point (project rows, at least 0.23 V) | schematic | 0.295 / 0.296 V | 0.279 / 0.333 V | 0.313 / 0.265 V | met |
 | int1_bow at X1 = +-0.19 V (project row, at most 0.5 mV) | extracted int1 | 0.406 mV | 0.051 mV | 0.428 mV | met |
-| Systematic offset, no mismatch (linearity's vos_mid_mv) | extracted int1 | -1.31 mV | -1.03 mV | -1.49 mV | printed |
+| Systematic offset, no mismatch, vin at vrefp, decision held at 1, drift divided by the nominal a1 of 0.25 (linearity's vos_mid_mv) | extracted int1 | -1.31 mV | -1.03 mV | -1.49 mV | printed |
 | Sequencer's logic bench, failures (0) | RTL and gate netlist | 0 | | | met |
 | Sequencer's setup / hold slack after the stock flow, slow and fast Liberty, 5 % derate (at least 0 ns) | OpenROAD flow, OpenSTA | 154.86 / 0.378 ns (slow), 155.56 / 0.130 ns (fast) | | | met |
 | Sequencer's routing, DRC and antenna violations (0) | OpenROAD flow | 0 | | | met |

@@ -48,7 +48,7 @@ The macro's pins are listed below.
 | vrefp, vrefn | input | vdda | References, vcm + 0.35 V and vcm - 0.35 V |
 | ibias | input | vdda | 1 uA reference current into the pin |
 | clk | input | vddd | 5.12 MHz clock, 50 % duty cycle |
-| pd | input | vddd | Power-down, active high, asynchronous |
+| pd | input | vddd | Power-down, active high, asynchronous; high while the supplies ramp |
 | bs | output | vddd | Bitstream, 1 when vin is above vcm |
 | dv | output | vddd | Data valid |
 
@@ -99,8 +99,8 @@ OPEN), unless its row names another run.
 | Active power | all supplies, references and ibias, converting, the sequencer's flops left out | 23.7 uW | 11.5 uW | 38.4 uW | at most 50 uW at tt | whole macro, extracted, sequencer's RTL |
 | Sequencer's flops and inner gates | their share of vddd while converting | 0.93 uW | 0.60 uW | 2.47 uW | | whole macro, transistors (development run, commit a2b48c9) |
 | Power-down vdda current | pd high, clock running, reference running | | | 0.026 uA | at most 1 uA at fast | whole macro |
-| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples | 1.41 mV | 1.04 mV | 1.73 mV | at most 5 mV | int1 extracted |
-| Systematic offset | no mismatch | -1.31 mV | -1.03 mV | -1.49 mV | | int1 extracted |
+| Input-referred residual offset | abs(mean) + 3 sigma, 30 mismatch samples, vin at vrefp, decision held at 1, drift divided by the nominal a1 of 0.25 | 1.41 mV | 1.04 mV | 1.73 mV | at most 5 mV | int1 extracted |
+| Systematic offset | no mismatch, vin at vrefp, decision held at 1, drift divided by the nominal a1 of 0.25 | -1.31 mV | -1.03 mV | -1.49 mV | | int1 extracted |
 | Residual offset bow | X1 = -0.19, 0, +0.19 V | 0.41 mV | 0.05 mV | 0.43 mV | at most 0.5 mV | int1 extracted |
 | First inverter phase margin, integrating | X1 = 0 and +-0.19 V | 77.6 deg | 77.7 deg | 78.9 deg | at least 60 deg | int1 extracted |
 | Second inverter phase margin, integrating | X2 = 0 and +-0.18 V | 79.0 deg | 76.6 deg | 83.5 deg | at least 60 deg | schematic |
@@ -136,9 +136,14 @@ The DC density of section 4 is the output of a 128-tap sinc2 filter, taps w[k] =
 
 With pd high the bias block cuts both stacks and parks the cascode gates, so both inverters are
 off, and the clock generator holds p1, p2 and clkc low. The ibias pin's branch is opened by a
-switch in the common source of the reference's diode and its mirror, so a reference that keeps
-running into the pin finds no path. The sequencer holds
-rst high and dv low, and bs is low.
+switch in the common source of the reference's diode and its mirror. A reference that keeps
+running lifts the pin above vdda, and its current returns into vdda through the reference's diode
+and mirror; a reference whose output cannot rise above vdda stops. The sequencer holds rst high
+and dv low, and bs is low.
+
+pd must be high while the supplies ramp and until both are within their range. The sequencer has
+no power-on reset, so with pd low from power-up it can hold the integrators in reset with dv high,
+or raise dv without the reset hold.
 
 When pd falls the bias starts at once. The sequencer synchronises pd, holds the integrators in
 reset for 16 clocks while the bias settles and both inverters auto-zero, releases the reset and
